@@ -1,0 +1,43 @@
+IVERILOG ?= iverilog
+VVP      ?= vvp
+YOSYS    ?= yosys
+
+# logic and d_cosim image
+# the image's top splits out_vec over two ports, because the ivlng shim takes
+# at most 32 bits per port. It sits in rtl/cosim to keep it out of synthesis.
+RTL_SRC   := $(sort $(wildcard rtl/*.sv))
+COSIM_SRC := rtl/cosim/column_control_dcosim.sv
+COSIM_TOP := column_control_dcosim
+
+.PHONY: all rtl sizing test test-python test-rtl signoff
+
+all: rtl sizing
+
+# bench and real timing images
+rtl: build/rtl/column_control build/rtl/column_control_real
+
+build/rtl/column_control: $(RTL_SRC) $(COSIM_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s $(COSIM_TOP) $(RTL_SRC) $(COSIM_SRC)
+
+build/rtl/column_control_real: $(RTL_SRC) $(COSIM_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s $(COSIM_TOP) -P$(COSIM_TOP).TINT=33000 -P$(COSIM_TOP).MROW=10 $(RTL_SRC) $(COSIM_SRC)
+
+# logic tests
+test-rtl: rtl
+	IVERILOG=$(IVERILOG) VVP=$(VVP) YOSYS=$(YOSYS) bash tests/rtl/run.sh
+
+# gm/id and delay tables
+sizing:
+	python3 sizing/sweep.py
+	python3 sizing/size.py
+
+# measurement and sizing tests
+test-python: sizing rtl
+	python3 -m pytest -q tests
+
+test: test-python test-rtl
+
+signoff: all
+	signoff run signoff/column.toml

@@ -1,0 +1,163 @@
+"""Trim bench: the search in d_cosim, then the replica's trip at the trimmed and the middle code."""
+
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, crossings, load_wrdata, sample  # noqa: E402
+
+ROOT = os.getcwd()
+CLOCK = 1e-6
+MIDDLE_CODE = 16
+STEPS = 11
+
+SEARCH = """trim search
+.option method=gear reltol=1e-4 gmin=1e-15
+.include {header}
+.include {netlist}
+.include {root}/spice/replica.spice
+.include {root}/spice/column.spice
+.include {root}/benches/column_drive.inc
+.model ctl d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/column_control"]
+.control
+set wr_singlescale
+set wr_vecnames
+save v(s_frc) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 10n 46u 0 50n
+wrdata search.txt v(s_frc) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end
+"""
+
+# one search step driven by the bench, replica and rail alone: force, arm, wake, evaluate as the logic does
+TRIP = """trim trip
+.option method=gear reltol=1e-4 gmin=1e-15
+.include {header}
+.include {netlist}
+.include {root}/spice/replica.spice
+vdd vdd 0 {{vdd}}
+vddh vddh 0 {{vddh}}
+vref vref_src 0 {level}
+rref vref_src vref 10k
+iibias vddh ibias 0.25u
+.subckt line in out c=60f
+rdrive in out 2k
+cline out 0 {{c}}
+.ends line
+{codes}
+vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {{vdd}})
+vfrc s_frc 0 pwl(0 0 0.5u 0 0.503u {{vddh}})
+varm s_arm_n 0 pwl(0 {{vdd}} 3u {{vdd}} 3.003u 0 4u 0 4.003u {{vdd}})
+vsrst s_srst_n 0 pwl(0 {{vddh}} 3u {{vddh}} 3.003u 0 4u 0 4.003u {{vddh}})
+vcmp s_cmp_en 0 pwl(0 0 5u 0 5.003u {{vdd}} 8u {{vdd}} 8.003u 0)
+veval s_eval 0 pwl(0 0 6u 0 6.003u {{vdd}} 7u {{vdd}} 7.003u 0)
+vlow s_low 0 0
+vhigh s_high 0 {{vddh}}
+xl_boost s_boost boost line c=10f
+xl_frc s_frc frc line c=10f
+xl_arm s_arm_n arm_n line c=80f
+xl_srst s_srst_n srst_n line c=80f
+xl_cmp s_cmp_en cmp_en line c=80f
+xl_eval s_eval eval line c=80f
+xload col col_rep s_low s_low ibias nbias vdd 0 column_load
+xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh 0 trim_dac
+crail vrail 0 50f
+xreplica pd_rep col_rep s_high s_high arm_n cmp_en cmp_en_n eval srst_n s_high s_low s_low s_low frc vref vdd vddh vrail 0 replica
+.control
+tran 10n 8.5u 0 50n uic
+meas tran pd_at_eval find v(pd_rep) at=6.9u
+meas tran latch find v(xreplica.xpixel.q) at=8.4u
+.endc
+.end
+"""
+
+
+def run(deck_text, name, folder):
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(deck_text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800)
+    with open(os.path.join(folder, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
+        raise MeasureError(f"ngspice failed on {name}, see {name}.log")
+    return result.stdout
+
+
+def measured(output, name):
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise MeasureError(f"measure {name} missing")
+
+
+def search(context):
+    run(SEARCH.format(**context), "search", context["folder"])
+    names = ["v(s_frc)", "v(trim_done)"] + [f"v(code{bit})" for bit in range(4, -1, -1)]
+    waves = load_wrdata(os.path.join(context["folder"], "search.txt"), names)
+    time = waves["time"]
+    start = crossings(time, waves["v(s_frc)"], context["vddh"] / 2, "rise")
+    done = crossings(time, waves["v(trim_done)"], context["vdd"] / 2, "rise")
+    if len(start) != 1 or len(done) != 1:
+        raise MeasureError(f"{len(start)} search starts and {len(done)} ends")
+    code = 0
+    for bit in range(4, -1, -1):
+        code = 2 * code + (sample(time, waves[f"v(code{bit})"], done[0] + 2e-6) > context["vdd"] / 2)
+    cycles = round((done[0] - start[0]) / CLOCK)
+    return code, cycles
+
+
+def decides_reset(context, code, level):
+    codes = "\n".join(
+        f"vcode{bit} code{bit} 0 {context['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
+    output = run(TRIP.format(codes=codes, level=f"{level:.6f}", **context), f"trip_{code}_{level:.5f}",
+                 context["folder"])
+    return measured(output, "latch") > context["vdd"] / 2, measured(output, "pd_at_eval")
+
+
+def trip(context, code):
+    """pd level at which the replica stops calling for reset, by bisection on the forced level."""
+    low, high = 0.25 * context["vdd"], 0.75 * context["vdd"]
+    resets_low, _ = decides_reset(context, code, low)
+    resets_high, _ = decides_reset(context, code, high)
+    if not resets_low or resets_high:
+        raise MeasureError(f"code {code}: trip outside {low:.3f} V to {high:.3f} V")
+    pd_low = pd_high = None
+    for _ in range(STEPS):
+        middle = 0.5 * (low + high)
+        resets, pd = decides_reset(context, code, middle)
+        if resets:
+            low, pd_low = middle, pd
+        else:
+            high, pd_high = middle, pd
+    if pd_low is None or pd_high is None:
+        raise MeasureError(f"code {code}: bisection never saw both decisions")
+    return 0.5 * (pd_low + pd_high)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    context = {
+        "folder": folder, "root": ROOT,
+        "header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]), "vddh": float(os.environ["SIGNOFF_VDDH"]),
+    }
+    code, cycles = search(context)
+    target = context["vdd"] / 2
+    trimmed = trip(context, code)
+    untrimmed = trip(context, MIDDLE_CODE)
+    print(f"code = {code}")
+    print(f"cycles = {cycles}")
+    print(f"trip_v = {trimmed:.5f}")
+    print(f"residual_mv = {abs(trimmed - target) * 1e3:.3f}")
+    print(f"untrimmed_mv = {abs(untrimmed - target) * 1e3:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"trim measurement failed: {error}", file=sys.stderr)
+        sys.exit(1)
