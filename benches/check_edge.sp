@@ -100,7 +100,7 @@ end
 if q15 > half
   let wrong = wrong + 1
 end
-let droop = (rail_before - rail_eval) * 1000
+let droop = abs(rail_before - rail_eval) * 1000
 echo "wrong = $&wrong"
 echo "rail_droop_mv = $&droop"
 .endc

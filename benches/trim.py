@@ -117,24 +117,27 @@ def decides_reset(context, code, level):
     return measured(output, "latch") > context["vdd"] / 2, measured(output, "pd_at_eval")
 
 
-def trip(context, code):
-    """pd level at which the replica stops calling for reset, by bisection on the forced level."""
-    low, high = 0.25 * context["vdd"], 0.75 * context["vdd"]
-    resets_low, _ = decides_reset(context, code, low)
-    resets_high, _ = decides_reset(context, code, high)
+def bisect(decide, low, high, steps=STEPS):
+    """pd level at which decide(level) -> (resets, pd) stops calling for reset."""
+    resets_low, _ = decide(low)
+    resets_high, _ = decide(high)
     if not resets_low or resets_high:
-        raise MeasureError(f"code {code}: trip outside {low:.3f} V to {high:.3f} V")
+        raise MeasureError(f"trip outside {low:.3f} V to {high:.3f} V")
     pd_low = pd_high = None
-    for _ in range(STEPS):
+    for _ in range(steps):
         middle = 0.5 * (low + high)
-        resets, pd = decides_reset(context, code, middle)
+        resets, pd = decide(middle)
         if resets:
             low, pd_low = middle, pd
         else:
             high, pd_high = middle, pd
     if pd_low is None or pd_high is None:
-        raise MeasureError(f"code {code}: bisection never saw both decisions")
+        raise MeasureError("bisection never saw both decisions")
     return 0.5 * (pd_low + pd_high)
+
+
+def trip(context, code):
+    return bisect(lambda level: decides_reset(context, code, level), 0.25 * context["vdd"], 0.75 * context["vdd"])
 
 
 def main():

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1us/100ns
 module frame_sequencer #(
   parameter int TINT = 256,
   parameter int MROW = 5

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1us/100ns
 module trim_search (
   input  wire        clk,
   input  wire        rst_n,

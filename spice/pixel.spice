@@ -5,8 +5,9 @@
 * photodiode and reset
 xdpd vss pd dpantenna w=7u l=7u $ p+ to n-well junction, 49 um2 gives about 28 of the 32 fF on pd
 xgrst pd grst_n vdd vddh sg13_hv_pmos w=0.3u l=0.45u $ resets 30 fF in well under 1 us, gate at vddh keeps it deep off
-xcrst pd crst_n rmid vddh sg13_hv_pmos w=0.3u l=0.45u $ same as global reset, series with the latch branch
-xlrst rmid qb vdd vddh sg13_hv_pmos w=0.3u l=0.45u $ opened by the latch, off at vgs = 0 behind crst
+* crst switches at the supply end, so its edges kick rmid and never the pd of a pixel whose latch is clear
+xcrst rmid crst_n vdd vddh sg13_hv_pmos w=0.3u l=0.45u $ same as global reset, series with the latch branch
+xlrst pd qb rmid vddh sg13_hv_pmos w=0.3u l=0.45u $ opened by the latch, minimum width for little coupling into pd
 cpdw pd vss 1f $ estimated wire on pd
 
 * input clamp
@@ -24,6 +25,8 @@ xhead1 h1 wake_n vdd vdd sg13_lv_pmos w=1u l=0.13u $ sleep header, wide so the p
 xp1 out1 pdx h1 vdd sg13_lv_pmos w=1u l=0.13u $ strong against the starved footer, trips 0.6 V above ground even at slow
 xn1 out1 pdx f1 vss sg13_lv_nmos w=0.15u l=0.13u $ minimum gate keeps pdx small, so near-trip pixels lose little charge
 xfoot1 f1 cmp_en vss vss sg13_lv_nmos w=0.15u l=16u $ starved footer, about 0.2 uA, lifts the trip towards vdd - vt
+* out1 is held low while asleep, so waking never kicks pdx down through the input pair's overlap
+xpark1 out1 wake_n vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimum, parks out1 low between checks
 
 * second stage, high when pd is above the trip
 xhead2 h2 wake_n vdd vdd sg13_lv_pmos w=0.15u l=2u $ long header limits the current while out1 passes mid-rail
@@ -41,7 +44,7 @@ xeval q eval clrm vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, overpowers the 
 xabove clrm out2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, opened only above the trip
 
 * storage
-xcs cs vss cap_cmim w=7.5u l=7.5u $ 85 fF sets the transfer gain near 0.26
+xcs cs vss cap_cmim w=7.47u l=7.47u $ 85 fF sets the transfer gain near 0.26
 ccsw cs vss 1f $ estimated wire on cs
 xsrst1 sm srst_n vddh vddh sg13_hv_pmos w=0.3u l=1u $ stacked pair, always at vgs = 0 when off
 xsrst2 cs srst_n sm vddh sg13_hv_pmos w=0.3u l=1u $ long so that the stack leaks under 0.1 pA at mantissa levels
@@ -53,7 +56,7 @@ xflag fw q vss vss sg13_hv_nmos w=0.3u l=0.45u $ discharges 85 fF within 0.1 us 
 xclr fw clr vss vss sg13_hv_nmos w=0.3u l=0.45u $ clears cs in every pixel
 
 * follower and row select
-xsf vddh cs sf vss sg13_hv_nmos w=0.6u l=0.45u $ 1.5 uA near weak inversion, short for gain and speed
-xrs sf rs col vss sg13_hv_nmos w=0.6u l=0.45u $ drops little at 1.5 uA with rs at vddh
+xsf vddh cs sf vss sg13_hv_nmos w=0.83u l=0.45u $ gm/id 14 at 1.5 uA, 0.71 V of vgs leaves the load headroom at slow
+xrs sf rs col vss sg13_hv_nmos w=0.83u l=0.45u $ as wide as the follower, drops little at 1.5 uA with rs at vddh
 
 .ends pixel

@@ -188,7 +188,8 @@ def test_column_control_through_dcosim(tmp_path):
                 assert (w >> bit) & 1, f"cycle {c}: {name} not 1"
 
     # trim end
-    def near(x, y, tol=0.02 * US):
+    # the image runs at a 100 ns precision, so an output may follow its clock edge by one tick
+    def near(x, y, tol=0.15 * US):
         return abs(x - y) < tol
 
     rises = _crossings(t, columns["v(a7)"], rising=True)

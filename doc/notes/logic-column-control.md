@@ -160,3 +160,9 @@ The testbench compares the whole out_vec with its own model (golden()) in every 
 | cells | 588 | 794 |
 | flip-flops | 112 | 120 |
 | check -assert | passes | passes |
+
+## Time precision
+
+The logic's sources use `timescale 1us/100ns`. ngspice can evaluate the image at a trial time point and
+then step back, and the Icarus shim accepts a step back of up to one tick of the precision. An output
+therefore follows its clock edge by up to 100 ns in the benches, the same for every output.
