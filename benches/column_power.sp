@@ -28,35 +28,35 @@ ibias bias_supply ibias 0.25u
 xload col col_rep ld ld_rep ibias nbias load_vdd vss column_load
 xsample col col_rep sel smp flag_en vout flag sample_vdd vss sample_hold
 xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n dac_vdd dac_vddh vss trim_dac
-ccol col vss 50f
-ccol_rep col_rep vss 10f
-crail vrail vss 50f
-crail_n cmp_en_n vss 50f
-cvout vout vss 50f
-cflag flag vss 5f
+ccol col vss 50f $ column line, 256 um of metal 2 as in the column
+ccol_rep col_rep vss 10f $ replica line as in the column
+crail vrail vss 50f $ rail wire as in the column
+crail_n cmp_en_n vss 50f $ header line wire as in the column
+cvout vout vss 50f $ next stage
+cflag flag vss 5f $ a logic input and its wire
 
 * stand-in pixels on alternate rows
 * the follower gates stand for Cs, so the stored levels are bench voltages
 vdark gate_even 0 {dark}
 vbright gate_odd 0 {bright}
-xfollower_even follower_supply gate_even source_even vss sg13_hv_nmos w=0.6u l=0.45u
-xselect_even source_even rs_even col vss sg13_hv_nmos w=0.6u l=0.45u
-xfollower_odd follower_supply gate_odd source_odd vss sg13_hv_nmos w=0.6u l=0.45u
-xselect_odd source_odd rs_odd col vss sg13_hv_nmos w=0.6u l=0.45u
+xfollower_even follower_supply gate_even source_even vss sg13_hv_nmos w=0.6u l=0.45u $ the pixel's follower
+xselect_even source_even rs_even col vss sg13_hv_nmos w=0.6u l=0.45u $ the pixel's row select
+xfollower_odd follower_supply gate_odd source_odd vss sg13_hv_nmos w=0.6u l=0.45u $ the pixel's follower
+xselect_odd source_odd rs_odd col vss sg13_hv_nmos w=0.6u l=0.45u $ the pixel's row select
 
 * code 16
-vcode_high code_high 0 {vdd}
-vcode_low code_low 0 0
-rcode4 code_high code4 2k
-rcode3 code_low code3 2k
-rcode2 code_low code2 2k
-rcode1 code_low code1 2k
-rcode0 code_low code0 2k
+vlogic_high logic_high 0 {vdd}
+vlogic_low logic_low 0 0
+rcode4 logic_high code4 2k
+rcode3 logic_low code3 2k
+rcode2 logic_low code2 2k
+rcode1 logic_low code1 2k
+rcode0 logic_low code0 2k
 
 * idle lines
-rsel code_low sel 2k
-rflag_en code_low flag_en 2k
-rld_rep code_low ld_rep 2k
+rsel logic_low sel 2k
+rflag_en logic_low flag_en 2k
+rld_rep logic_low ld_rep 2k
 
 * mantissa rows
 vrs_even rs_even_drive 0 pulse(0 {vddh} 2u {edge} {edge} {row-edge} {2*row})
@@ -100,7 +100,8 @@ foreach part dac_vdd dac_vddh load_vdd bias sample follower
   let missed = missed + (average_{$part} eq 1e30)
 end
 
-* the checks' boost is simulated once and spread over a frame, three boosts of 5 us in 33.3 ms
+* one boost is simulated, and its energy above the idle draw is counted three times per 33.3 ms frame
+* in place of a whole frame
 let boost_energy = 1e30
 meas tran boost_energy integ power_dac from=$&boost_start to=$&boost_end
 let missed = missed + (boost_energy eq 1e30)

@@ -34,11 +34,13 @@ ipd15 pd15 0 pwl(0 0 {t_lit} 0 {t_lit+ramp} {imax*pwr(64,-15/15)})
 save v(vout) v(mvalid) v(row3) v(row2) v(row1) v(row0) v(exp1) v(exp0) v(trim_done) v(grst_n) v(crst_n) v(sh_n)
 + v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
 + v(vrail) v(flag) v(pd_rep) v(xdut.xpix0.pdx) v(xdut.xpix15.pdx) v(xdut.xreplica.xpixel.pdx) v(xdut.xpix0.cmp_rail)
++ v(xdut.xpix0.cs) v(xdut.xpix1.cs) v(xdut.xpix2.cs) v(xdut.xpix3.cs) v(xdut.xpix4.cs) v(xdut.xpix5.cs) v(xdut.xpix6.cs) v(xdut.xpix7.cs) v(xdut.xpix8.cs) v(xdut.xpix9.cs) v(xdut.xpix10.cs) v(xdut.xpix11.cs) v(xdut.xpix12.cs) v(xdut.xpix13.cs) v(xdut.xpix14.cs) v(xdut.xpix15.cs)
 set wr_singlescale
 set wr_vecnames
 tran 10n 648.5u 0 50n
 wrdata frame.txt v(vout) v(mvalid) v(row3) v(row2) v(row1) v(row0) v(exp1) v(exp0) v(trim_done) v(grst_n) v(crst_n) v(sh_n)
 + v(pd0) v(pd1) v(pd2) v(pd3) v(pd4) v(pd5) v(pd6) v(pd7) v(pd8) v(pd9) v(pd10) v(pd11) v(pd12) v(pd13) v(pd14) v(pd15)
 + v(vrail) v(flag) v(pd_rep) v(xdut.xpix0.pdx) v(xdut.xpix15.pdx) v(xdut.xreplica.xpixel.pdx) v(xdut.xpix0.cmp_rail)
++ v(xdut.xpix0.cs) v(xdut.xpix1.cs) v(xdut.xpix2.cs) v(xdut.xpix3.cs) v(xdut.xpix4.cs) v(xdut.xpix5.cs) v(xdut.xpix6.cs) v(xdut.xpix7.cs) v(xdut.xpix8.cs) v(xdut.xpix9.cs) v(xdut.xpix10.cs) v(xdut.xpix11.cs) v(xdut.xpix12.cs) v(xdut.xpix13.cs) v(xdut.xpix14.cs) v(xdut.xpix15.cs)
 .endc
 .end

@@ -80,7 +80,16 @@ def frame_figures(waves, vdd, vddh):
                for p in range(PIXELS)]
 
     lv_gate = max(float(np.max(waves[name])) for name in LV_GATES)
+    storage = None
+    if all(f"v(xdut.xpix{p}.cs)" in waves for p in range(PIXELS)):
+        storage = []
+        for pixel in range(PIXELS):
+            start, end = reads[pixel], reads[PIXELS + pixel]
+            cs = waves[f"v(xdut.xpix{pixel}.cs)"]
+            storage.append(sample(time, cs, start[0]) - sample(time, cs, end[0]))
+        storage = reconstruct(np.array(storage), recorded)
     return {
+        "storage": storage,
         "windows": windows,
         "dark": dark, "lit": lit, "recorded": recorded, "observed": observed,
         "saturated": saturated_flags, "deviation": deviation, "correct": correct,
@@ -94,13 +103,22 @@ def main():
     vddh = float(os.environ["SIGNOFF_VDDH"])
     names = ["v(vout)", "v(mvalid)", "v(row3)", "v(row2)", "v(row1)", "v(row0)", "v(exp1)", "v(exp0)",
              "v(grst_n)", "v(crst_n)", "v(sh_n)"] + [f"v(pd{p})" for p in range(PIXELS)] + LV_GATES
-    waves = load_wrdata(os.path.join(folder, "frame.txt"), names)
+    path = os.path.join(folder, "frame.txt")
+    with open(path) as handle:
+        header = handle.readline().lower().split()
+    storage_names = [f"v(xdut.xpix{p}.cs)" for p in range(PIXELS)]
+    if all(name in header for name in storage_names):
+        names += storage_names
+    waves = load_wrdata(path, names)
     result = frame_figures(waves, vdd, vddh)
 
     for pixel in range(PIXELS):
         print(f"pixel {pixel}: dark {result['dark'][pixel]:.4f} V, lit {result['lit'][pixel]:.4f} V, "
               f"exp {result['recorded'][pixel]} recorded, {result['observed'][pixel]} observed, "
               f"deviation {result['deviation'][pixel]:.2f} %, saturated {result['saturated'][pixel]}")
+    if result["storage"] is not None:
+        gains = result["storage"] / photocurrents() * 1e-9
+        print("storage-node value per nA, pixels 0 to 15: " + " ".join(f"{gain:.4f}" for gain in gains))
     for index, window in enumerate(result["windows"]):
         print(f"window_{index}_us = {window * 1e6:.4f}")
     print(f"pixels_ok = {sum(result['correct'])}")

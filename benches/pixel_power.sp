@@ -4,8 +4,8 @@ molsnap pixel power: one compressed frame and the integrate state of a single pi
 .param frame_time=33.3m
 
 * compressed frame
-* the frame begins with the transfer, so that it ends in the integrate state. pd integrates for 25 us
-* before each of the first two checks and 5 us before the third, so that 1.5 nA takes it below the trip
+* the frame begins with the transfer, so that it ends in the integrate state. pd integrates for 30 us
+* before each of the first two checks and 5 us before the third, so that 1 nA takes it below the trip
 * at the first two only, at every corner.
 .param transfer=10u
 .param check1=42u check2=75u check3=83u
@@ -32,22 +32,21 @@ ipd pd vss pwl(0 {photo} {finish} {photo} {finish+edge} 0)
 
 * column line and its load
 xload col col_rep ld ld_rep ibias nbias vdd vss column_load
-ccol col vss 50f
-ccol_rep col_rep vss 10f
-vld_rep ld_rep_drive 0 0
-rld_rep ld_rep_drive ld_rep 2k
+ccol col vss 50f $ column line, 256 um of metal 2 as in the column
+ccol_rep col_rep vss 10f $ replica line as in the column
+rld_rep logic_low ld_rep 2k
 
 * rail at code 16
 xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
-crail vrail vss 50f
-crail_n cmp_en_n vss 50f
-vcode_high code_high 0 {vdd}
-vcode_low code_low 0 0
-rcode4 code_high code4 2k
-rcode3 code_low code3 2k
-rcode2 code_low code2 2k
-rcode1 code_low code1 2k
-rcode0 code_low code0 2k
+crail vrail vss 50f $ rail wire as in the column
+crail_n cmp_en_n vss 50f $ header line wire as in the column
+vlogic_high logic_high 0 {vdd}
+vlogic_low logic_low 0 0
+rcode4 logic_high code4 2k
+rcode3 logic_low code3 2k
+rcode2 logic_low code2 2k
+rcode1 logic_low code1 2k
+rcode0 logic_low code0 2k
 
 * frame start
 * the first low pulse on grst_n and arm_n only prepares pd and the latch for the transfer
@@ -123,8 +122,10 @@ vld ld_drive 0 pwl(0 0
 + {check3+6u} 0 {check3+6u+edge} {vdd} {check3+7u} {vdd} {check3+7u+edge} 0)
 rld ld_drive ld 2k
 
-* the default gmin of 1 pS across each junction would add picoamperes to the integrate state
-.option method=gear reltol=1e-4 gmin=1e-15
+* the default gmin of 1 pS would add about a picoampere per junction to the integrate state. trtol is
+* tightened because at the default the latch once flipped at a wake at the fast corner with no device
+* current to drive it.
+.option method=gear reltol=1e-4 gmin=1e-15 trtol=1
 
 .csparam transfer={transfer} finish={finish} settled={settled} stop={stop}
 .csparam check1={check1} check2={check2} check3={check3}

@@ -111,3 +111,29 @@ the architecture, so they are reviewed in the same way. A run named here is a be
        1.5 pA per um2, and the transient stops with a time step too small when pd falls through it.
      - The photodiode junction is the kit's p+ to n-well diode (dpantenna), which is smooth through zero.
      - frame, pending row pixel_dantenna
+   * - D3
+     - serious, found in design
+     - A pixel exempt at one check whose pd falls below the trip by a later check still had its clamp
+       opened by the rail, and took the precharge of pdx, about 2 fC, at every later check. Such pixels
+       read 8 to 14 % low.
+     - The clamp gate is driven only while the pixel's latch still calls for reset, through a series switch
+       and a pull-down on qb.
+     - frame (linearity at the pixels near each check's trip)
+   * - D4
+     - serious, found in design
+     - At the wake the sleep inverter's output fell from its floating level and kicked pdx down by 0.35 V
+       through the input pair's overlap, below pd, so the clamp drew charge out of pd in every pixel.
+     - The output is parked low while asleep, so an exempt pixel's inverter never moves at the wake.
+     - frame
+   * - D5
+     - serious, found in design
+     - The wake-up edge of the second stage pulled the clear stack's middle node below vss, and with eval low
+       the latch of a pixel below the trip cleared in some mismatch samples (trips 140 mV apart).
+     - The stage output sits at the top of the clear stack and eval at the bottom.
+     - trip_match (30 samples)
+   * - D6
+     - serious, found in design
+     - The row switch's drop grew with the level, so the readout gain fell from 0.80 to 0.72 at the dark
+       level and every dim pixel's mantissa read 1.6 mV short (27 % at the dimmest pixel).
+     - A row switch near weak inversion at the load's peak current (3.21/0.45).
+     - frame (linearity)

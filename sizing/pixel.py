@@ -1,6 +1,11 @@
 STORAGE = 85e-15
 FOLLOWER_CURRENT = 1.5e-6
 FOLLOWER_GM_ID = 14
+
+# the row switch's drop grows as its gate drive shrinks at high levels, so it is held near weak inversion
+# at the leg's peak current, where that drop hardly changes with the level
+LEG_PEAK = 2.5e-6
+SELECT_GM_ID = 18
 HV_LENGTH = 0.45
 
 # the kit's hv nmos spreads its threshold by 7 mV for 1 um2 of gate
@@ -23,7 +28,7 @@ def sizes(tables):
     return {
         "xcs": {"w": side, "l": side},
         "xsf": {"w": follower, "l": HV_LENGTH},
-        "xrs": {"w": follower, "l": HV_LENGTH},
+        "xrs": {"w": grid(tables.width_for("hv_nmos", HV_LENGTH, SELECT_GM_ID, LEG_PEAK)), "l": HV_LENGTH},
         "xclamp": {"w": CLAMP_WIDTH, "l": grid(clamp_area / CLAMP_WIDTH)},
         "xn1": {"w": minimal["wn"], "l": minimal["l"]},
         "xfoot1": {"w": minimal["wn"], "l": FOOTER_LENGTH},

@@ -13,8 +13,12 @@ cpdw pd vss 1f $ estimated wire on pd
 * input clamp
 * thin-oxide gates leak about 1 nA/um2 at 1.2 V, so pd never touches an lv gate while it integrates.
 * during a check the clamp gate sits at vrail and conducts only where pd lies below vrail - vt, pulling the precharged pdx low.
-xrailp cmp_rail cmp_en_n vrail vddh sg13_hv_pmos w=0.3u l=0.45u $ copies the trimmed rail onto the clamp gate, hv because the rail runs above vdd
+* the clamp opens only while the latch still calls for reset, so an exempt pixel whose pd later falls
+* below the trip never takes the precharge of pdx
+xrailp railm cmp_en_n vrail vddh sg13_hv_pmos w=0.3u l=0.45u $ copies the trimmed rail onto the clamp gate, hv because the rail runs above vdd
+xrailg cmp_rail qb railm vddh sg13_hv_pmos w=0.3u l=0.45u $ in series, off once the latch has cleared
 xrailn cmp_rail cmp_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u $ holds the clamp off between checks
+xrailq cmp_rail qb vss vss sg13_hv_nmos w=0.3u l=0.45u $ holds the clamp off in an exempt pixel
 xclamp pdx cmp_rail pd vss sg13_hv_nmos w=0.45u l=10u $ its threshold sets the trip, 4.5 um2 keeps its vt spread near 3 mV, narrow for little gate coupling into pd
 xpre pdx cmp_en vdd vdd sg13_lv_pmos w=0.15u l=0.13u $ minimum, precharges the few fF of pdx between checks
 
@@ -40,8 +44,9 @@ xlatn1 q qb vss vss sg13_lv_nmos w=0.15u l=1u $ weak keeper so that arm wins
 xlatp2 qb q vdd vdd sg13_lv_pmos w=0.15u l=0.5u $ long for low leakage
 xlatn2 qb q vss vss sg13_lv_nmos w=0.15u l=0.5u $ long for low leakage
 xarm q arm_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u $ four times the keeper strength, sets reset at frame start
-xeval q eval clrm vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, overpowers the 0.15/1 keeper
-xabove clrm out2 vss vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, opened only above the trip
+* out2 sits at the top of the clear stack, so its wake-up edge can not pull the stack node below vss under eval
+xabove q out2 clrm vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, opened only above the trip
+xeval clrm eval vss vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, overpowers the 0.15/1 keeper
 
 * storage
 xcs cs vss cap_cmim w=7.47u l=7.47u $ 85 fF sets the transfer gain near 0.26
@@ -57,6 +62,6 @@ xclr fw clr vss vss sg13_hv_nmos w=0.3u l=0.45u $ clears cs in every pixel
 
 * follower and row select
 xsf vddh cs sf vss sg13_hv_nmos w=0.83u l=0.45u $ gm/id 14 at 1.5 uA, 0.71 V of vgs leaves the load headroom at slow
-xrs sf rs col vss sg13_hv_nmos w=0.83u l=0.45u $ as wide as the follower, drops little at 1.5 uA with rs at vddh
+xrs sf rs col vss sg13_hv_nmos w=3.21u l=0.45u $ gm/id 18 at the leg's 2.5 uA peak, so its drop hardly changes with the level
 
 .ends pixel
