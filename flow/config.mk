@@ -18,12 +18,13 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100
 
 # clock tree
+# the Liberty fanout limit of 8 holds for the tree too: clusters stay at 8,
+# and the short buffer distance adds a level below the root
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 export POST_CTS_TCL = $(FLOW_DIR)/tree_names.tcl
 
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
-
 # routing
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -1,30 +1,31 @@
 current_design column_control
 
+# clock
 create_clock -name clk -period 1000 [get_ports {in_vec[2]}]
 set period [get_property [get_clocks clk] period]
 set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
-# ports
+# drive and load
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # flag
-# the slicer answers an output edge of this logic, and column_blocks reads
-# both flag levels right within 0.9 of the period
+# the slicer has settled 0.9 of a period after the edge (flag_read). It moves
+# only after an output edge of this logic, so a minimum of 0 is pessimistic.
 set_input_delay -clock clk -max [expr {0.9 * $period}] [get_ports {in_vec[0]}]
 set_input_delay -clock clk -min 0 [get_ports {in_vec[0]}]
 
 # reset
-# rst_n is released with no relation to clk. The bound keeps its tree short
-# enough for every register to leave reset on the same edge.
+# rst_n is released with no relation to clk. The bound keeps the release
+# quick enough to reach every register on the same edge.
 set_input_delay -clock clk 0 [get_ports {in_vec[1]}]
 set_max_delay [expr {0.1 * $period}] -ignore_clock_latency -from [get_ports {in_vec[1]}]
 set_false_path -hold -from [get_ports {in_vec[1]}]
 
 # outputs
-# sh_n rises from the falling-edge register at mid-cycle, which this budget
-# leaves 0.1 of the period
+# sh_n rises from the falling-edge register at mid-cycle, and this budget
+# leaves it a tenth of the period
 set_output_delay -clock clk -max [expr {0.4 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 
