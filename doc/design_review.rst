@@ -24,7 +24,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - The comparator current flows only in the sleep inverter, which is supplied from vdd and starved by a
        long header. The rail drives gates only. The buffer's bias is raised during every check and through
        the whole search.
-     - check_edge (decisions and rail droop at every corner), dac (droop for a 3.4 uA step)
+     - check_edge (decisions and rail droop at every corner; the decisions are unmet, see D7), dac (droop for a 3.4 uA step)
    * - DR2
      - serious
      - The latch is cleared by a comparator output that has not resolved, so a pixel below the trip skips its
@@ -137,3 +137,11 @@ the architecture, so they are reviewed in the same way. A run named here is a be
        level and every dim pixel's mantissa read 1.6 mV short (27 % at the dimmest pixel).
      - A row switch near weak inversion at the load's peak current (3.21/0.45).
      - frame (linearity)
+   * - D7
+     - serious, found in design, open
+     - The replica is trimmed with its pd held by the force switch, while an array pixel's pd floats. The
+       charge that pdx gives up lifts a floating pd by 25 to 35 mV before the sleep inverter flips, so array
+       pixels trip that much lower than the replica, and eight pixels 15 mV below the target are cleared.
+     - To make: release the force switch before the wake in every search step, with the replica's global
+       reset held high through the search. Not built yet.
+     - check_edge (decisions, listed as unmet on the pending list)

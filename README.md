@@ -33,14 +33,33 @@ power-up a successive-approximation search trims the comparators' rail so that t
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/column.toml BENCH --corner tt` on the schematic netlists
-of `spice/` (no block is drawn yet), at the typical corner (tt, vdd 1.2 V, vddh 1.8 V, 27 C). The
-specification's limits are in `signoff/column.limits.toml`. Rows that are not met, and parts not yet built,
-are listed in `signoff/pending` with their reasons.
+Every figure below comes from one `signoff run signoff/column.toml` of `.ci/run` on a clean clone of the
+commit that added the flow bench, on the schematic netlists of `spice/` (no block is drawn yet). Where a row
+runs at several corners the worst figure is given with its corner. Rows that are not met, and parts not yet
+built, are listed in `signoff/pending` with their reasons.
 
-| Row | Limit | Figure | Bench and netlist |
+| Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| function_typical (pixels captured correctly) | 16 | see `signoff/pending` | frame, schematic, tt |
+| pixel_power | at most 10 nW | 1.65 nW | pixel_power, tt |
+| column_power | at most 15 uW | 9.95 uW | column_power, tt |
+| trim_residual | at most 15 mV | 5.95 mV | trim, fast (0.73 mV at tt) |
+| trim_cycles | at most 40 | 40 | trim, every corner |
+| untrimmed_error | reported | 38.1 mV | trim, slow (8.9 mV at tt) |
+| trip_mismatch | at most 12 mV sigma | 4.43 mV | trip_match, tt, 30 samples |
+| function_typical | at least 16 pixels | 11, not met | frame, tt |
+| function | at least 16 pixels | 10 at fast, not met | frame |
+| saturation | at most 0 pixels | 0 | frame, tt and fast |
+| linearity | at most 3 % | 27.8 %, not met | frame, tt |
+| storage_droop | at most 20 mV | 1.86 mV | droop, fast |
+| column_settling | at most 2 mV | 0.072 mV | settle, slow |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 98.2 ns, 0.11 ns | flow |
+| model_agreement, logic_bench, logic_reset | | not built | |
+
+The project's own rows cover the design review's cases: the exposure windows (within 30 ns of TINT and
+TINT/8 at tt and fast), the largest lv gate voltage (1.56 V against 1.6 V), the rail droop and step of the
+trim DAC (1.84 mV, 9.0 mV), the flag read, the storage leakage at 70 C (Cs 3.6 fC gained, pd 0.34 fC gained
+against 0.165 fC, not met) and the trim at crossed supplies (4.0 mV and 0.9 mV). The check_edge decisions
+are not met (eight wrong at every corner, design review D7).
 
 ## Use
 

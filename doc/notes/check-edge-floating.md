@@ -1,0 +1,12 @@
+# Floating pd near the trip
+
+The check_edge bench releases its sixteen pixels' pd 1 us before the boost of check 1, eight at 15 mV below
+the target trip and eight at 15 mV above, after the search has trimmed the rail. With the clamp gated by the
+latch and the sleep inverter parked, all sixteen pixels cleared their latches at every corner. The replica
+is trimmed with its pd held by the force switch, so its clamp can pull pdx all the way down. An array pixel's
+pd floats, and the charge that pdx gives up (its 2 to 3 fF over the 0.4 V down to the sleep inverter's trip)
+lifts pd by 25 to 35 mV, above the clamp's threshold, before pdx has crossed the inverter's trip. A floating
+pixel therefore trips 25 to 35 mV lower than the replica. The fix to make is a search that releases the
+force switch before the wake, so that the replica decides with a floating pd as every array pixel does,
+with the replica's global reset held high through the whole search. The rows check_edge_decisions stand on
+the pending list with the measured figure.
