@@ -33,8 +33,9 @@ power-up a successive-approximation search trims the comparators' rail so that t
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/column.toml` of `.ci/run` on a clean clone of the
-commit that added the flow bench, on the schematic netlists of `spice/` (no block is drawn yet). Where a row
+Every figure below comes from the whole `signoff run signoff/column.toml` of `.ci/run` on a clean clone of
+the commit titled "Results of the first full sign-off run, pending rows for the unmet figures", on the
+schematic netlists of `spice/` (no block is drawn yet). Where a row
 runs at several corners the worst figure is given with its corner. Rows that are not met, and parts not yet
 built, are listed in `signoff/pending` with their reasons.
 
@@ -47,16 +48,16 @@ built, are listed in `signoff/pending` with their reasons.
 | untrimmed_error | reported | 38.1 mV | trim, slow (8.9 mV at tt) |
 | trip_mismatch | at most 12 mV sigma | 4.43 mV | trip_match, tt, 30 samples |
 | function_typical | at least 16 pixels | 11, not met | frame, tt |
-| function | at least 16 pixels | 10 at fast, not met | frame |
-| saturation | at most 0 pixels | 0 | frame, tt and fast |
-| linearity | at most 3 % | 27.8 %, not met | frame, tt |
+| function | at least 16 pixels | 10 at fast (11 at slow), not met | frame |
+| saturation | at most 0 pixels | 0 | frame, every corner |
+| linearity | at most 3 % | 27.8 % at tt (21.0 % at slow), not met | frame |
 | storage_droop | at most 20 mV | 1.86 mV | droop, fast |
 | column_settling | at most 2 mV | 0.072 mV | settle, slow |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 98.2 ns, 0.11 ns | flow |
 | model_agreement, logic_bench, logic_reset | | not built | |
 
 The project's own rows cover the design review's cases: the exposure windows (within 30 ns of TINT and
-TINT/8 at tt and fast), the largest lv gate voltage (1.56 V against 1.6 V), the rail droop and step of the
+TINT/8 at every corner), the largest lv gate voltage (1.56 V against 1.6 V), the rail droop and step of the
 trim DAC (1.84 mV, 9.0 mV), the flag read, the storage leakage at 70 C (Cs 3.6 fC gained, pd 0.34 fC gained
 against 0.165 fC, not met) and the trim at crossed supplies (4.0 mV and 0.9 mV). The check_edge decisions
 are not met (eight wrong at every corner, design review D7).
@@ -76,7 +77,8 @@ Run the tests (measurement code, sizing, the d_cosim bridge order and the logic 
 
     make test
 
-`.ci/run` does both from a clean clone and prints `signoff/pending`.
+`.ci/run` does both from a clean clone and prints `signoff/pending`. A whole run took 30 minutes on 8 cores,
+most of it the frame bench at about 20 minutes a corner.
 
 ## Layout of the project
 

@@ -12,3 +12,6 @@ The stored levels show the same shortfall. The droop bench's transfers give the 
 The mantissa swing is therefore about three quarters of the planned one, and Cs holds 1.51 V (bright) to 1.72 V (dark) at tt instead of 1.33 V to 1.64 V. The follower gains headroom. Photocurrents chosen for 30 fF discharge pd about 1.7 times faster than intended, so a bench that expects Imax to leave pd at 0.1 Vreset will find it in forward bias.
 
 Restoring the gain needs roughly twice the photodiode area or added capacitance on pd. A smaller Cs would also restore it, but it would give back the bright-level headroom that the 85 fF was chosen for.
+
+The photodiode junction is now 7 um by 7 um. In the frame bench at tt the storage node moves by about 2.15 V
+per nA over the 256 us exposure of the dim pixels, which puts pd near 32 fF and the transfer gain near 0.27.
