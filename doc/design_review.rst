@@ -35,7 +35,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - serious
      - The shutter leaks into pd while Cs waits at vddh after a check.
      - Cs idles low. wr with clr clears it after every flag readout.
-     - leakage bench, not yet in the configuration (pending)
+     - leakage (rows leakage_pd, unmet, and leakage_cs, at the fast corner over a real check interval)
    * - DR4
      - serious
      - Exposure windows start off the clock grid, and reconstruction multiplies the error by 2^EXP.
@@ -58,7 +58,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - serious
      - No headroom for bright pixels at slow.
      - Cs of 85 fF (transfer gain 0.26) and a load leg in weak inversion.
-     - frame at slow (pending until the frame rows are met there)
+     - frame at slow (no pixel saturates; the frame rows stand on the pending list for linearity)
    * - DR8
      - moderate
      - The transfer lifts the replica's pd above the rating of an lv forcing switch.
@@ -68,7 +68,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - serious
      - Droop exceeds 20 mV at the smallest Cs.
      - Cs of 85 fF, a stacked storage reset and long switches on Cs.
-     - droop bench, not yet in the configuration (pending)
+     - droop (storage_droop on the schematic tile at the fast corner; the extracted tile is not drawn yet)
    * - DR10
      - moderate
      - The search ends one whole step from the trip.
@@ -84,7 +84,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - After the mantissa readout Cs stays at the dark level for half of TINT, so the shutter leaks into the
        next exposure by an amount that depends on the previous image.
      - The logic pulses wr with clr after the last mantissa row.
-     - logic testbench (the clear cycle), leakage bench from frame start to check 1 (pending)
+     - logic testbench (the clear cycle), leakage (row leakage_frame_start, frame start to check 1 at real timing)
    * - R2.2
      - serious
      - During trim the replica's global reset fights its force switch, so the search trims to a raised level.
@@ -95,8 +95,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - serious
      - An NMOS rail follower hung from vddh can not reach the rail at vdd 1.32 V with vddh 1.65 V.
      - A PMOS follower biased from vddh buffers a string hung from vdd.
-     - dac at the crossed supplies (recorded in the trim DAC notes); trim and frame rows at crossed supplies
-       are pending
+     - trim at the crossed supplies (two rows); the frame at crossed supplies is pending
    * - D1
      - serious, found in design
      - Thin-oxide gates on pd leak about 1 nA per um2 at 1.2 V in the kit's models, several times the
