@@ -41,7 +41,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - Exposure windows start off the clock grid, and reconstruction multiplies the error by 2^EXP.
      - Each conditional reset releases exactly TINT(1-2^-k) after the global release, and the shutter opens
        exactly TINT after it, for half a cycle.
-     - frame (window_0_us to window_3_us, rows exposure_window_0 and exposure_window_3), logic testbench
+     - frame (window_0_us to window_3_us, rows exposure_window_0, unmet at fast by 27.5 ns, and exposure_window_3), logic testbench
    * - DR5
      - serious
      - Bright pixels read as saturated while they wait, forward biased, for check 1.

@@ -56,8 +56,8 @@ built, are listed in `signoff/pending` with their reasons.
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 98.2 ns, 0.11 ns | flow |
 | model_agreement, logic_bench, logic_reset | | not built | |
 
-The project's own rows cover the design review's cases: the exposure windows (within 30 ns of TINT and
-TINT/8 at every corner), the largest lv gate voltage (1.56 V against 1.6 V), the rail droop and step of the
+The project's own rows cover the design review's cases: the exposure windows (TINT/8 within 10 ns at every corner,
+TINT 27.5 ns long at fast against 10 ns, not met), the largest lv gate voltage (1.56 V against 1.6 V), the rail droop and step of the
 trim DAC (1.84 mV, 9.0 mV), the flag read, the storage leakage at 70 C (Cs 3.6 fC gained, pd 0.34 fC gained
 against 0.165 fC, not met) and the trim at crossed supplies (4.0 mV and 0.9 mV). The check_edge decisions
 are not met (eight wrong at every corner, design review D7).
