@@ -3,8 +3,10 @@ VVP      ?= vvp
 YOSYS    ?= yosys
 
 # logic and d_cosim image
-# the image's top splits out_vec over two ports, because the ivlng shim takes
-# at most 32 bits per port. It sits in rtl/cosim to keep it out of synthesis.
+# the image's top gives the output registers' next values, split over two
+# ports because the ivlng shim takes at most 32 bits per port, and the decks
+# register them in XSPICE (rtl/cosim/column_control_dcosim.inc). It sits in
+# rtl/cosim to keep it out of synthesis.
 RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim

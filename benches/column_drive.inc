@@ -12,20 +12,10 @@ aclock clock_control dclk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[1Meg 1Meg] init_phase=0 rise_delay=1n fall_delay=1n
 vrst rst_n 0 pwl(0 0 2.2u 0 2.203u {vdd})
 
-* logic
+* logic, with its output registers on dclk
 aresetin [rst_n flag] [drst dflag_level] a2d
 .model a2d adc_bridge in_low={vdd/2} in_high={vdd/2}
-
-* the Icarus shim can not step back when ngspice rejects a time point, so flag reaches
-* it only through a flip-flop that samples it at the falling clock edge, mid-row
-aclock_n dclk dclk_n clock_inverter
-.model clock_inverter d_inverter
-aflag dflag_level dclk_n null null dflag null flag_sample
-.model flag_sample d_dff
-actl [dclk drst dflag] [d_boost d_grst_n d_grst_rep_n d_arm_n d_crst_n d_cmp_en d_eval d_srst_n d_sh_n d_wr d_clr d_frc d_rs_rep
-+ d_rs15 d_rs14 d_rs13 d_rs12 d_rs11 d_rs10 d_rs9 d_rs8 d_rs7 d_rs6 d_rs5 d_rs4 d_rs3 d_rs2 d_rs1 d_rs0
-+ d_ld d_ld_rep d_sel d_smp d_flag_en d_code4 d_code3 d_code2 d_code1 d_code0 d_trim_done d_mvalid d_exp1 d_exp0
-+ d_row3 d_row2 d_row1 d_row0] ctl
+.include ../rtl/cosim/column_control_dcosim.inc
 
 * row and column drivers outside the slice
 .model d2a_l dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n

@@ -23,14 +23,16 @@ SEARCH = """trim search
 .control
 set wr_singlescale
 set wr_vecnames
-save v(s_frc) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 10n 46u 0 50n
-wrdata search.txt v(s_frc) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata search.txt v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
 """
 
-# one search step driven by the bench, replica and rail alone: force, arm, wake, evaluate as the logic does
+# one search step driven by the bench, replica and rail alone, as the logic drives it: force in the
+# cycle before the step, arm and storage reset with pd floating, then wake and evaluate. The trip is
+# the level that pd holds just before the wake.
 TRIP = """trim trip
 .option method=gear reltol=1e-4 gmin=1e-15
 .include {header}
@@ -47,9 +49,9 @@ cline out 0 {{c}}
 .ends line
 {codes}
 vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {{vdd}})
-vfrc s_frc 0 pwl(0 0 0.5u 0 0.503u {{vddh}})
-varm s_arm_n 0 pwl(0 {{vdd}} 3u {{vdd}} 3.003u 0 4u 0 4.003u {{vdd}})
-vsrst s_srst_n 0 pwl(0 {{vddh}} 3u {{vddh}} 3.003u 0 4u 0 4.003u {{vddh}})
+vfrc s_frc 0 pwl(0 0 3u 0 3.003u {{vddh}} 4u {{vddh}} 4.003u 0)
+varm s_arm_n 0 pwl(0 {{vdd}} 4u {{vdd}} 4.003u 0 5u 0 5.003u {{vdd}})
+vsrst s_srst_n 0 pwl(0 {{vddh}} 4u {{vddh}} 4.003u 0 5u 0 5.003u {{vddh}})
 vcmp s_cmp_en 0 pwl(0 0 5u 0 5.003u {{vdd}} 8u {{vdd}} 8.003u 0)
 veval s_eval 0 pwl(0 0 6u 0 6.003u {{vdd}} 7u {{vdd}} 7.003u 0)
 vlow s_low 0 0
@@ -66,7 +68,7 @@ crail vrail 0 50f
 xreplica pd_rep col_rep s_high s_high arm_n cmp_en cmp_en_n eval srst_n s_high s_low s_low s_low frc vref vdd vddh vrail 0 replica
 .control
 tran 10n 8.5u 0 50n uic
-meas tran pd_at_eval find v(pd_rep) at=6.9u
+meas tran pd_at_wake find v(pd_rep) at=4.99u
 meas tran latch find v(xreplica.xpixel.q) at=8.4u
 .endc
 .end
@@ -95,17 +97,19 @@ def measured(output, name):
 
 def search(context):
     run(SEARCH.format(**context), "search", context["folder"])
-    names = ["v(s_frc)", "v(trim_done)"] + [f"v(code{bit})" for bit in range(4, -1, -1)]
+    names = ["v(rst_n)", "v(trim_done)"] + [f"v(code{bit})" for bit in range(4, -1, -1)]
     waves = load_wrdata(os.path.join(context["folder"], "search.txt"), names)
     time = waves["time"]
-    start = crossings(time, waves["v(s_frc)"], context["vddh"] / 2, "rise")
+    release = crossings(time, waves["v(rst_n)"], context["vdd"] / 2, "rise")
     done = crossings(time, waves["v(trim_done)"], context["vdd"] / 2, "rise")
-    if len(start) != 1 or len(done) != 1:
-        raise MeasureError(f"{len(start)} search starts and {len(done)} ends")
+    if len(release) != 1 or len(done) != 1:
+        raise MeasureError(f"{len(release)} reset releases and {len(done)} search ends")
+    if done[0] < release[0]:
+        raise MeasureError("trim_done rose before the reset release")
     code = 0
     for bit in range(4, -1, -1):
         code = 2 * code + (sample(time, waves[f"v(code{bit})"], done[0] + 2e-6) > context["vdd"] / 2)
-    cycles = round((done[0] - start[0]) / CLOCK)
+    cycles = (done[0] - release[0]) / CLOCK
     return code, cycles
 
 
@@ -114,7 +118,7 @@ def decides_reset(context, code, level):
         f"vcode{bit} code{bit} 0 {context['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
     output = run(TRIP.format(codes=codes, level=f"{level:.6f}", **context), f"trip_{code}_{level:.5f}",
                  context["folder"])
-    return measured(output, "latch") > context["vdd"] / 2, measured(output, "pd_at_eval")
+    return measured(output, "latch") > context["vdd"] / 2, measured(output, "pd_at_wake")
 
 
 def bisect(decide, low, high, steps=STEPS):
@@ -152,7 +156,7 @@ def main():
     trimmed = trip(context, code)
     untrimmed = trip(context, MIDDLE_CODE)
     print(f"code = {code}")
-    print(f"cycles = {cycles}")
+    print(f"cycles = {cycles:.2f}")
     print(f"trip_v = {trimmed:.5f}")
     print(f"residual_mv = {abs(trimmed - target) * 1e3:.3f}")
     print(f"untrimmed_mv = {abs(untrimmed - target) * 1e3:.3f}")

@@ -1,4 +1,4 @@
-molsnap trip match: one array pixel and the replica, each forced and bisected to its own trip
+molsnap trip match: one array pixel and the replica, each set to a level, released and bisected to its own trip
 
 .option method=gear reltol=1e-4 gmin=1e-15
 .include spice/replica.spice
@@ -18,9 +18,11 @@ vforce_replica level_replica 0 0.6
 rforce_pixel level_pixel vref_pixel 10k
 rforce_replica level_replica vref_replica 10k
 
-* one search step: force, arm, wake, evaluate
+* one search step: force, release, arm, wake, evaluate
+* both integrating nodes float from 1.5 us before the wake, as in a frame, and the trip is the level
+* that each holds just before the wake
 vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {vdd})
-vfrc s_frc 0 pwl(0 0 0.5u 0 0.503u {vddh})
+vfrc s_frc 0 pwl(0 0 0.5u 0 0.503u {vddh} 3.5u {vddh} 3.503u 0)
 varm s_arm_n 0 pwl(0 {vdd} 3u {vdd} 3.003u 0 4u 0 4.003u {vdd})
 vcmp s_cmp_en 0 pwl(0 0 5u 0 5.003u {vdd} 8u {vdd} 8.003u 0)
 veval s_eval 0 pwl(0 0 6u 0 6.003u {vdd} 7u {vdd} 7.003u 0)
@@ -45,12 +47,16 @@ xforce pd frc vref_pixel 0 sg13_hv_nmos w=0.3u l=0.45u
 xreplica pd_rep col_rep s_high s_high arm_n cmp_en cmp_en_n eval s_high s_high s_low s_low s_low frc vref_replica vdd vddh vrail 0 replica
 
 .control
+* bisect on the set levels, and take the trip from the levels that pd held just before the wake
 let low_pixel = 0.3
 let high_pixel = 0.9
 let low_replica = 0.3
 let high_replica = 0.9
+let pd_low_pixel = 0
+let pd_high_pixel = 0
+let pd_low_replica = 0
+let pd_high_replica = 0
 let half = 0
-let step = 0
 repeat 14
   let mid_pixel = (low_pixel + high_pixel) / 2
   let mid_replica = (low_replica + high_replica) / 2
@@ -60,26 +66,29 @@ repeat 14
   meas tran supply find v(vdd) at=8.4u
   meas tran q_pixel find v(xpixel.q) at=8.4u
   meas tran q_replica find v(xreplica.xpixel.q) at=8.4u
-  meas tran pd_pixel find v(pd) at=6.9u
-  meas tran pd_replica find v(pd_rep) at=6.9u
+  meas tran pd_pixel find v(pd) at=4.99u
+  meas tran pd_replica find v(pd_rep) at=4.99u
   let half = supply / 2
   if q_pixel > half
-    let low_pixel = pd_pixel
+    let low_pixel = mid_pixel
+    let pd_low_pixel = pd_pixel
   else
-    let high_pixel = pd_pixel
+    let high_pixel = mid_pixel
+    let pd_high_pixel = pd_pixel
   end
   if q_replica > half
-    let low_replica = pd_replica
+    let low_replica = mid_replica
+    let pd_low_replica = pd_replica
   else
-    let high_replica = pd_replica
+    let high_replica = mid_replica
+    let pd_high_replica = pd_replica
   end
   destroy all
-  let step = step + 1
 end
-let trip_pixel = (low_pixel + high_pixel) / 2
-let trip_replica = (low_replica + high_replica) / 2
+let trip_pixel = (pd_low_pixel + pd_high_pixel) / 2
+let trip_replica = (pd_low_replica + pd_high_replica) / 2
 let offset = (trip_pixel - trip_replica) * 1000
-let spread = (high_pixel - low_pixel + high_replica - low_replica) * 1000
+let spread = (pd_high_pixel - pd_low_pixel + pd_high_replica - pd_low_replica) * 1000
 echo "trip_pixel_v = $&trip_pixel"
 echo "trip_replica_v = $&trip_replica"
 echo "offset_mv = $&offset"

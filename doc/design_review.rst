@@ -21,10 +21,9 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - serious
      - Seventeen comparators at the trip load the rail buffer far beyond its bias, and the trim, made with
        only the replica at its trip, can not cancel the droop.
-     - The comparator current flows only in the sleep inverter, which is supplied from vdd and starved by a
-       long header. The rail drives gates only. The buffer's bias is raised during every check and through
-       the whole search.
-     - check_edge (decisions and rail droop at every corner; the decisions are unmet, see D7), dac (droop for a 3.4 uA step)
+     - A comparator below the trip draws only its starved footer's current from the rail, about 0.1 uA. The
+       buffer's bias is raised during every check and through the whole search.
+     - check_edge (decisions and rail droop at every corner), dac (droop for a 3.4 uA step)
    * - DR2
      - serious
      - The latch is cleared by a comparator output that has not resolved, so a pixel below the trip skips its
@@ -39,9 +38,9 @@ the architecture, so they are reviewed in the same way. A run named here is a be
    * - DR4
      - serious
      - Exposure windows start off the clock grid, and reconstruction multiplies the error by 2^EXP.
-     - Each conditional reset releases exactly TINT(1-2^-k) after the global release, and the shutter opens
-       exactly TINT after it, for half a cycle.
-     - frame (window_0_us to window_3_us, rows exposure_window_0, unmet at fast by 27.5 ns, and exposure_window_3), logic testbench
+     - Each conditional reset releases exactly TINT(1-2^-k) after the global release, and the shutter closes
+       exactly TINT after it. XSPICE flip-flops on the bench clock register every control line (R3.8).
+     - frame (window_0_us to window_3_us, rows exposure_window_0 and exposure_window_3), logic testbench
    * - DR5
      - serious
      - Bright pixels read as saturated while they wait, forward biased, for check 1.
@@ -63,7 +62,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - moderate
      - The transfer lifts the replica's pd above the rating of an lv forcing switch.
      - The force switch is an hv NMOS. No lv gate is connected to pd.
-     - frame (lv_gate_max_v, row lv_gate_voltage)
+     - frame (row lv_stress)
    * - DR9
      - serious
      - Droop exceeds 20 mV at the smallest Cs.
@@ -100,9 +99,8 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - serious, found in design
      - Thin-oxide gates on pd leak about 1 nA per um2 at 1.2 V in the kit's models, several times the
        dimmest photocurrent, and a switched lv input would share its charge with pd at every check.
-     - pd never touches an lv gate. An hv clamp, whose gate the trimmed rail drives during a check, connects
-       pd to a precharged node pdx only where pd lies below the trip, so pixels above it exchange no
-       charge. The sleep inverter resolves pdx. The rail therefore sets the trip with a sensitivity near one.
+     - pd never touches an lv gate. The first design read pd through an hv clamp gated by the rail; the
+       comparator now reads it on an hv PMOS gate (D8). The rail sets the trip with a sensitivity of one.
      - trip_match, trim, check_edge, frame
    * - D2
      - moderate, found in design
@@ -137,10 +135,88 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - A row switch near weak inversion at the load's peak current (3.21/0.45).
      - frame (linearity)
    * - D7
-     - serious, found in design, open
-     - The replica is trimmed with its pd held by the force switch, while an array pixel's pd floats. The
-       charge that pdx gives up lifts a floating pd by 25 to 35 mV before the sleep inverter flips, so array
-       pixels trip that much lower than the replica, and eight pixels 15 mV below the target are cleared.
-     - To make: release the force switch before the wake in every search step, with the replica's global
-       reset held high through the search. Not built yet.
-     - check_edge (decisions, listed as unmet on the pending list)
+     - serious, found in design
+     - The replica was trimmed with its pd held by the force switch, while an array pixel's pd floats. The
+       charge that the old clamp's pdx gave up lifted a floating pd by 25 to 35 mV, so array pixels tripped that
+       much lower than the replica, and eight pixels 15 mV below the target were cleared.
+     - The replica decides with pd floating: the search forces it in the cycle before each step and releases
+       it a whole cycle before the wake, with the replica's global reset held high through the search. The
+       gate-input comparator (D8) exchanges no charge with pd either.
+     - check_edge (decisions at every corner)
+   * - D8
+     - serious, found in design
+     - The clamp's pdx precharge flowed into a floating pd just above the trip: 20 to 26 mV kept at each
+       check, a 1.6 to 2 % step in the value at each exponent boundary (R3.2). No size of pdx meets 6 mV.
+     - pd drives only the gate of an hv PMOS whose source and well are switched to the rail during the check,
+       against a starved hv NMOS on pdx. No charge crosses the gate, so pd keeps its level once the check ends.
+       The well lifts a floating pd by about 60 mV during the check, in the replica as in the array, so the
+       trim cancels it.
+     - check_lift (row check_lift, every corner), trip_match, check_edge, frame
+   * - D9
+     - moderate, found in design
+     - With pd floating in the replica, the force switch's turn-off kick (-7 to -10 mV) moves every array
+       pixel's trip after trim.
+     - The switch's gate falls through an rhigh and a cap_cmim inside the replica (about 0.1 us), so only its
+       overlap kicks pd (-4.5 to -4.7 mV).
+     - trim (trip measured on the floating replica)
+   * - D10
+     - serious, found in design
+     - With the slowed force gate, frc released at the wake left the switch on for 60 ns into it, where it
+       absorbed the replica's wake lift: the replica tripped about 60 mV above a floating pixel.
+     - frc is asserted in the last read cycle of the step before, and in a force cycle ahead of the first.
+     - logic testbench (frc low a whole cycle before each wake), check_edge
+   * - D11
+     - moderate, found in design
+     - pdx swings the whole rail in a few nanoseconds, and the sense inverter's long pull-up coupled it into
+       out1, an lv node, 0.25 V past its supply.
+     - A minimum pull-up below a separate current limiter, and a 9 fF thick-oxide capacitor on out1.
+     - frame (row lv_stress)
+   * - R3.1
+     - serious
+     - EXP 3 pixels read 3.4 to 4.3 % high on Cs: the half-cycle shutter, the latch-clear kick of the
+       latch-driven reset device that every other pixel gets, and that device's channel left on pd through the
+       transfer.
+     - The shutter is one whole cycle that closes exactly TINT after the release. Eval with check 3's clr
+       clears every latch once inside the last window. Windows are measured from each release to the
+       shutter's close.
+     - frame (rows exposure_window_0 and exposure_window_3, and the reported exp3_excess on the storage nodes)
+   * - R3.2
+     - serious
+     - An armed pixel just above the trip gains 20 to 26 mV on pd at a check.
+     - The gate-input comparator (D8), and the replica deciding with pd floating (D7).
+     - check_lift (rows check_lift and check_lift_pixels), check_edge
+   * - R3.3
+     - serious
+     - lv nodes of the pixel, the DAC tree and the rail follower left vss to vdd by up to 0.67 V.
+     - The comparator's input and sense devices are hv and pdx drives hv gates only. The rail follower is an hv
+       PMOS with its well at vddh, and its string sits below vdd. out1 is loaded (D11).
+     - frame (row lv_stress, every lv node of the pixels, replica and trim_dac), dac (lv_max_v, lv_min_v)
+   * - R3.4
+     - moderate
+     - Dim mantissas see 1.3 to 2.5 % less gain than bright ones.
+     - A longer follower (1.36/1), a row switch sized so that its drop cancels the follower's body effect, and
+       load legs of two stacked units.
+     - readout (readout_gain_error_pct, dim_mantissa_error_pct), frame (linearity)
+   * - R3.5
+     - moderate
+     - The rail buffer's idle bias and string burn 5.9 uW all the time, and the boost edges kick nbias.
+     - Not built yet: power-down outside the boost and the buffer's own reference are open.
+     - none yet (pending row column_power_down)
+   * - R3.6
+     - serious
+     - Benches easier than their rows.
+     - trim counts cycles from reset release and measures the trip on the floating replica; trip_match lets
+       pd float in pixel and replica; the block benches are being moved to the real blocks and loads (see the
+       pending list for what is open).
+     - the rows themselves
+   * - R3.7
+     - moderate
+     - Measurement tests that could not fail.
+     - Tests that fail on each planted change, and a missing tool fails the d_cosim order test.
+     - make test
+   * - R3.8
+     - moderate
+     - The logic's outputs landed on Icarus' 100 ns grid.
+     - The image gives the next-state of each output, and XSPICE flip-flops on the bench clock register them.
+     - frame (exposure windows at every corner), tests/test_dcosim_order.py (edges on the grid at two maximum
+       steps)

@@ -24,8 +24,8 @@ set_max_delay [expr {0.1 * $period}] -ignore_clock_latency -from [get_ports {in_
 set_false_path -hold -from [get_ports {in_vec[1]}]
 
 # outputs
-# sh_n rises from the falling-edge register at mid-cycle, and this budget
-# leaves it a tenth of the period
+# every output, sh_n included, leaves a rising-edge register, so this
+# budget leaves each of them 0.6 of the period
 set_output_delay -clock clk -max [expr {0.4 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
 

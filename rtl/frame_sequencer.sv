@@ -42,7 +42,7 @@ module frame_sequencer #(
   if (MROW < 1) begin : g_bad_mrow_min
     $error("column_control: need MROW >= 1");
   end
-  if (!((R1 + 16 < R2 - 6) && (R2 + 16 < R3 - 6) && (R3 + 16 < TINT - 2))) begin : g_bad_tint
+  if (!((R1 + 16 < R2 - 6) && (R2 + 16 < R3 - 6) && (R3 + 16 < TINT - 3))) begin : g_bad_tint
     $error("column_control: TINT too small, checks overlap (need TINT/8 > 22)");
   end
 
@@ -86,6 +86,10 @@ module frame_sequencer #(
   wire [1:0] check_index = at_read[1] ? 2'd1 : at_read[2] ? 2'd2 : 2'd3;
   wire [3:0] check_row   = at_read[1] ? read_row[1] : at_read[2] ? read_row[2] : read_row[3];
 
+  // check 3's clear of Cs also clears every latch, so that no pixel reaches
+  // the transfer with its latch-driven reset device on pd
+  wire latch_clear = running && at_clear[3];
+
   // mantissa readout and frame start
   wire mantissa_read  = running && transferred && (offset >= OFFSET_WIDTH'(1))
                         && (offset <= OFFSET_WIDTH'(MANTISSA_END));
@@ -98,9 +102,9 @@ module frame_sequencer #(
     arm_d     = running && frame_start;
     crst_d    = check_crst;
     cmp_en_d  = check_cmp;
-    eval_d    = check_eval;
-    srst_d    = check_srst || (running && offset == OFFSET_WIDTH'(TINT - 2));
-    sh_d      = running && (offset == OFFSET_WIDTH'(TINT));
+    eval_d    = check_eval || latch_clear;
+    srst_d    = check_srst || (running && offset == OFFSET_WIDTH'(TINT - 3));
+    sh_d      = running && (offset == OFFSET_WIDTH'(TINT - 1));
     wr_d      = check_crst || check_clear || mantissa_clear;
     clr_d     = check_clear || mantissa_clear;
     rs_d      = 16'd0;
@@ -139,7 +143,7 @@ module frame_sequencer #(
       end else begin
         offset <= offset + 1'b1;
       end
-      if (running && offset == OFFSET_WIDTH'(TINT)) transferred <= 1'b1;
+      if (sh_d) transferred <= 1'b1;
 
       // mantissa row counters
       if (offset == '0) begin

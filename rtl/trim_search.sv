@@ -3,10 +3,11 @@ module trim_search (
   input  wire        clk,
   input  wire        rst_n,
   input  wire        flag,     // 1 = replica kept its charge
-  output logic [4:0] code,
-  output logic       done,
+  output logic [4:0] code_next,
+  output logic       done_next,
   output logic       last,
   output logic       boost_d,
+  output logic       search_d, // grst_rep_n
   output logic       frc_d,
   output logic       arm_d,
   output logic       srst_d,
@@ -15,53 +16,75 @@ module trim_search (
   output logic       wr_d,
   output logic       rep_rd_d  // rs_rep ld_rep sel smp flag_en
 );
+  // the search ends at cycle 37, but the first frame still starts at cycle
+  // 41, so that the frame benches keep their timing
+  localparam logic [5:0] DONE_CYCLE  = 6'd37;
+  localparam logic [5:0] START_CYCLE = 6'd40;
   localparam logic [5:0] FINAL_CYCLE = 6'd41;
 
-  // next_cycle is the cycle that the coming edge starts. The *_d outputs are
-  // decoded for that cycle, because column_control registers them at that edge.
+  // next_cycle is the cycle that the coming edge starts, and phase and
+  // trial_bit are that cycle's place in the search. The *_d outputs are
+  // decoded for that cycle, because the output registers load them at that edge.
   logic [5:0] next_cycle;
+  logic [2:0] phase;
+  logic [2:0] trial_bit;
   logic       decide;
   logic [2:0] decide_bit;
+  logic       done;
+  logic [4:0] code;
 
-  wire        active    = (next_cycle >= 6'd1) && (next_cycle <= 6'd40);
-  wire  [5:0] step      = next_cycle - 6'd1;
-  wire  [2:0] phase     = step[2:0];
-  wire  [2:0] trial_bit = 3'd4 - step[5:3];
+  // cycle 1 only forces the replica, and each step forces it again in its
+  // last read cycle for the next step. frc so ends a whole cycle before the
+  // wake, because the replica's force switch opens slowly to spare pd its
+  // channel charge and must be off before the wake lifts pd.
+  wire        active  = (next_cycle >= 6'd1) && (next_cycle < DONE_CYCLE);
+  wire        stepping = (next_cycle >= 6'd2) && (next_cycle < DONE_CYCLE);
   logic [4:0] code_decided;
-  logic [4:0] code_next;
 
   always_comb begin
     // phase decode
-    boost_d  = active;
-    frc_d    = active;
-    arm_d    = active && (phase == 3'd0);
-    srst_d   = active && (phase == 3'd0);
-    cmp_en_d = active && (phase >= 3'd2) && (phase <= 3'd4);
-    eval_d   = active && (phase == 3'd3);
-    wr_d     = active && (phase == 3'd5);
-    rep_rd_d = active && (phase >= 3'd6);
-    last     = (next_cycle == 6'd40);
+    boost_d   = active;
+    search_d  = active;
+    frc_d     = (next_cycle == 6'd1) || (stepping && phase == 3'd6 && trial_bit != 3'd0);
+    arm_d     = stepping && (phase == 3'd0);
+    srst_d    = stepping && (phase == 3'd0);
+    cmp_en_d  = stepping && (phase >= 3'd1) && (phase <= 3'd3);
+    eval_d    = stepping && (phase == 3'd2);
+    wr_d      = stepping && (phase == 3'd4);
+    rep_rd_d  = stepping && (phase >= 3'd5);
+    last      = (next_cycle == START_CYCLE);
+    done_next = done || (next_cycle == DONE_CYCLE);
 
     // bit decision, next trial bit
     code_decided = code;
     if (decide && !flag) code_decided[decide_bit] = 1'b0;
     code_next = code_decided;
-    if (active && phase == 3'd0) code_next[trial_bit] = 1'b1;
+    if (stepping && phase == 3'd0) code_next[trial_bit] = 1'b1;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       next_cycle <= 6'd0;
+      phase      <= 3'd0;
+      trial_bit  <= 3'd4;
       decide     <= 1'b0;
       decide_bit <= 3'd0;
       code       <= 5'b10000;
       done       <= 1'b0;
     end else begin
       if (next_cycle != FINAL_CYCLE) next_cycle <= next_cycle + 6'd1;
-      decide     <= active && (phase == 3'd7);
+      if (stepping) begin
+        if (phase == 3'd6) begin
+          phase     <= 3'd0;
+          trial_bit <= trial_bit - 3'd1;
+        end else begin
+          phase <= phase + 3'd1;
+        end
+      end
+      decide     <= stepping && (phase == 3'd6);
       decide_bit <= trial_bit;
       code       <= code_next;
-      if (next_cycle == FINAL_CYCLE) done <= 1'b1;
+      done       <= done_next;
     end
   end
 endmodule

@@ -3,8 +3,13 @@ UNIT_CURRENT = 0.25e-6
 LEG_CURRENT = 1.5e-6
 WEAK_INVERSION = 20
 
-# drain-induced barrier lowering lifts a leg to about 2.5 uA with its line at 1 V
-LEG_PEAK = 2.5e-6
+# two units in series carry about half of one unit's current, so a leg needs twice the units in each
+# place. The lower unit holds the upper one's source, which cuts the leg's rise with its line from 70 %
+# to 29 % per volt (tt)
+STACK = 2
+
+# the leg's current still rises to about 1.9 uA with its line at 1 V (fast)
+LEG_PEAK = 1.9e-6
 SWITCH_DROP = 1e-3
 SWITCH_LENGTH = 0.13
 
@@ -38,12 +43,10 @@ def sizes(tables):
     gm_id = unit_gm_id(tables)
     if gm_id < WEAK_INVERSION:
         raise ValueError(f"the mirror unit sits at gm/id {gm_id:.1f}, short of weak inversion")
-    units = round(LEG_CURRENT / UNIT_CURRENT)
+    units = round(STACK * LEG_CURRENT / UNIT_CURRENT)
     switch = {"w": switch_width(tables), "l": SWITCH_LENGTH}
-    return {
-        "xreference": dict(UNIT),
-        "xleg_col": dict(UNIT, m=units),
-        "xleg_rep": dict(UNIT, m=units),
-        "xswitch_col": dict(switch),
-        "xswitch_rep": dict(switch),
-    }
+    result = {"xreference": dict(UNIT), "xswitch_col": dict(switch), "xswitch_rep": dict(switch)}
+    for line in ("col", "rep"):
+        for place in range(1, STACK + 1):
+            result[f"xleg_{line}{place}"] = dict(UNIT, m=units)
+    return result

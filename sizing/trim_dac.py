@@ -11,8 +11,14 @@ LEG_GAIN = 1.25
 
 LOAD_CURRENT = 17 * 0.2e-6
 DROOP = 1.6e-3
-FOLLOWER_LENGTH = 0.25
-FOLLOWER_GM_ID = 25
+RAIL_GM_ID = 25
+
+# the follower's well sits at vddh, so the rail sees gm + gmb. gmb/gm is taken from the tap
+# and rail steps of benches/dac.sp at tt (gain 0.724)
+BODY_RATIO = 0.37
+FOLLOWER_LENGTH = 0.45
+# with gmb the rail sees about 27 uS/uA, a margin for the slow corner's lower bias
+FOLLOWER_GM_ID = 19.5
 
 STRING_CURRENT = 1e-6
 # a step 1% over 10 mV leaves the span a few millivolts beyond the 310 mV it must cover
@@ -21,8 +27,19 @@ SEGMENTS = 32
 MIDDLE_CODE = 16
 RESISTOR_WIDTH = 1.0
 
-# the pixel's clamp trips about 0.6 V below its gate at tt, so the middle code sits 75 mV above vdd
-RAIL_LIFT = 0.075
+# tap 16 is placed with benches/dac.sp, because the tables do not hold the follower's offset with
+# its well at vddh. 0.462 V keeps every code's rail within 5 mV of the levels the trim was set up
+# for, 1.107 to 1.425 V at tt, 1.100 to 1.381 V at slow and 1.107 to 1.452 V at fast.
+MIDDLE_TAP = 0.462
+
+# half of the bottom resistor is rppd. rhigh rises by a third at slow and falls by a third at fast,
+# rppd by a tenth, so the taps fall at slow and rise at fast by the part of the follower's offset
+# drift that a string tracking vdd leaves
+BOTTOM_RPPD_SHARE = 0.507
+# the tables hold no rppd, so its typical resistance per um at 1 um width and its two contacts
+# are taken from the kit (260 ohm per square)
+RPPD_PER_UM = 258.0
+RPPD_CONTACTS = 60.0
 
 SWITCH_LENGTH = 0.13
 SWITCH_PATH = 30e3
@@ -49,7 +66,7 @@ def split(width):
 
 
 def boost_units():
-    current = LOAD_CURRENT / (FOLLOWER_GM_ID * DROOP)
+    current = LOAD_CURRENT / (RAIL_GM_ID * DROOP)
     return math.ceil(current / (UNIT_CURRENT * LEG_GAIN * MIRROR_RATIO)) - IDLE_UNITS
 
 
@@ -58,9 +75,9 @@ def rail_current():
 
 
 def follower_gain(tables):
-    own = 1 / tables.gain_at("lv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID)
+    own = 1 / tables.gain_at("hv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID)
     source = SOURCE_GM_ID / FOLLOWER_GM_ID / tables.gain_at("hv_pmos", HV_LENGTH, SOURCE_GM_ID)
-    return 1 / (1 + own + source)
+    return 1 / (1 + BODY_RATIO + own + source)
 
 
 def tap_step(tables):
@@ -68,9 +85,14 @@ def tap_step(tables):
 
 
 def tap_range(tables):
-    middle = VDD + RAIL_LIFT - tables.vgs_at("lv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID)
     step = tap_step(tables)
-    return middle - MIDDLE_CODE * step, middle + (SEGMENTS - 1 - MIDDLE_CODE) * step
+    return MIDDLE_TAP - MIDDLE_CODE * step, MIDDLE_TAP + (SEGMENTS - 1 - MIDDLE_CODE) * step
+
+
+def rppd_length(resistance):
+    if resistance <= RPPD_CONTACTS:
+        raise ValueError(f"{resistance} ohm is below the contact resistance of a 1 um rppd")
+    return (resistance - RPPD_CONTACTS) / RPPD_PER_UM
 
 
 def string(tables):
@@ -79,7 +101,8 @@ def string(tables):
     top = VDD / STRING_CURRENT - bottom - SEGMENTS * segment
     size = {
         "xtop": {"w": RESISTOR_WIDTH, "l": tables.rhigh_length(RESISTOR_WIDTH, top)},
-        "xbottom": {"w": RESISTOR_WIDTH, "l": tables.rhigh_length(RESISTOR_WIDTH, bottom)},
+        "xbottom": {"w": RESISTOR_WIDTH, "l": tables.rhigh_length(RESISTOR_WIDTH, bottom * (1 - BOTTOM_RPPD_SHARE))},
+        "xbottom_rppd": {"w": RESISTOR_WIDTH, "l": rppd_length(bottom * BOTTOM_RPPD_SHARE)},
     }
     for k in range(SEGMENTS):
         size[f"xseg{k}"] = {"w": RESISTOR_WIDTH, "l": tables.rhigh_length(RESISTOR_WIDTH, segment)}
@@ -117,14 +140,12 @@ def bias(tables):
 
 def buffer(tables):
     current = rail_current()
-    follower = split(tables.width_for("lv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID, current))
-    foot = split(tables.width_for("hv_pmos", HV_LENGTH, CASCODE_GM_ID, current))
+    follower = split(tables.width_for("hv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID, current))
     side = tables.cmim_side(WAKE_CHARGE / WAKE_DIP)
     minimal = tables.minimal_inverter("hv")
     scale = math.ceil(tables.inverter_delay("hv", HEADER_LOAD) / HEADER_DELAY)
     return {
         "xfollow": {"w": follower["w"], "l": FOLLOWER_LENGTH, "m": follower["m"]},
-        "xfoot": {"w": foot["w"], "l": HV_LENGTH, "m": foot["m"]},
         "xdecouple": {"w": side, "l": side},
         "xheadn": {"w": minimal["wn"] * scale, "l": minimal["l"]},
         "xheadp": {"w": minimal["wp"] * scale, "l": minimal["l"]},

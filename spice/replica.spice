@@ -2,5 +2,12 @@
 
 .subckt replica pd col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs frc vref vdd vddh vrail vss
 xpixel pd col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs vdd vddh vrail vss pixel
-xforce pd frc vref vss sg13_hv_nmos w=0.3u l=0.45u $ hv because the transfer lifts pd to 1.7 V at fast, passes vref near vdd/2 at a vddh gate
+
+* force switch
+* the search opens the switch at the wake and the replica decides with pd floating, as an array pixel does.
+* the gate falls through an rc of about 0.1 us, so the channel's charge leaves through vref and only the
+* overlap kicks pd (about -4.6 mV).
+xslow frc frc_slow vss rhigh w=0.5u l=200u $ about 0.3 Mohm with the cap below sets the 0.1 us fall
+xslowc frc_slow vss cap_cmim w=10u l=10u $ 0.17 pF, still opens the switch within a third of the 1 us frc pulse
+xforce pd frc_slow vref vss sg13_hv_nmos w=0.3u l=0.45u $ hv because the transfer lifts pd to 1.7 V at fast, minimum for the least charge on pd
 .ends replica

@@ -8,16 +8,18 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-NGSPICE = shutil.which("ngspice") or "/usr/local/bin/ngspice"
-IVERILOG = shutil.which("iverilog") or "/usr/local/bin/iverilog"
 VDDH = 1.8
 US = 1e-6
+NS = 1e-9
 NBITS = 47
 
-pytestmark = pytest.mark.skipif(
-    not Path(NGSPICE).exists() or not Path(IVERILOG).exists(),
-    reason="ngspice or iverilog not installed",
-)
+
+# a missing tool fails these tests, it never skips them
+def _tool(name):
+    path = shutil.which(name)
+    if path is None:
+        pytest.fail(f"{name} is not on the PATH, and the d_cosim tests need it")
+    return path
 
 
 def _run(cmd, cwd, timeout=30):
@@ -33,7 +35,7 @@ def _run(cmd, cwd, timeout=30):
 def _simulate(deck_text, cwd, datname):
     deck = Path(cwd) / "deck.cir"
     deck.write_text(deck_text)
-    _run([NGSPICE, "-b", str(deck)], cwd)
+    _run([_tool("ngspice"), "-b", str(deck)], cwd)
     data_file = Path(cwd) / datname
     header = data_file.read_text().split("\n", 1)[0].split()
     data = np.loadtxt(data_file, skiprows=1, ndmin=2)
@@ -57,15 +59,13 @@ def _word(bits):
     return sum(b << k for k, b in enumerate(bits))
 
 
-# every output sits at 0 V until the first output event a few ns into the
-# run, so crossings before `after` are ignored
-def _crossings(t, v, rising, after=0.1 * US):
+def _crossings(t, v, rising):
     threshold = VDDH / 2
     above = v > threshold
     changes = np.nonzero(above[1:] != above[:-1])[0]
     out = []
     for i in changes:
-        if bool(above[i + 1]) == rising and t[i] > after:
+        if bool(above[i + 1]) == rising:
             out.append(t[i] + (threshold - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
     return out
 
@@ -111,7 +111,7 @@ def _order_errors(t, columns):
 @pytest.fixture(scope="module")
 def order_image(tmp_path_factory):
     folder = tmp_path_factory.mktemp("dcosim_order")
-    _run([IVERILOG, "-g2012", "-o", str(folder / "dcosim_order.vvp"),
+    _run([_tool("iverilog"), "-g2012", "-o", str(folder / "dcosim_order.vvp"),
           "-s", "dcosim_order", str(CASES / "dcosim_order.sv")], folder)
     return folder
 
@@ -146,82 +146,145 @@ def test_swapped_order_is_caught(order_image):
 # logic in d_cosim
 
 RESET_WORD = ((1 << 43) | (1 << 42) | (1 << 39) | (1 << 38) | (0b10000 << 8))
+TINT = 256
+G0 = 43
+
+# edge n of the bench clock is at (n + 0.5) us plus the clock's 1 ns, and the
+# registers add 1 ns and the bridge half of its 3 ns ramp
+OFFSET = 3.5 * NS
 
 
 def _edge(n):
-    return (n + 1) * US
+    return (n + 0.5) * US + OFFSET
 
 
-def test_column_control_through_dcosim(tmp_path):
+def _logic_run(folder, max_step):
+    deck = (CASES / "column_control_dcosim.cir").read_text().replace("$ROOT", str(ROOT))
+    line = "tran 10n 302u 0 50n"
+    assert line in deck
+    deck = deck.replace(line, f"tran 10n 302u 0 {max_step}")
+    return _simulate(deck, folder, "column_control.dat")
+
+
+@pytest.fixture(scope="module")
+def logic_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("column_control")
     srcs = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
     srcs.append(str(ROOT / "rtl" / "cosim" / "column_control_dcosim.sv"))
-    _run([IVERILOG, "-g2012", "-o", str(tmp_path / "column_control.vvp"),
-          "-s", "column_control_dcosim", *srcs], tmp_path)
-    deck = (CASES / "column_control_dcosim.cir").read_text()
-    t, columns = _simulate(deck, tmp_path, "column_control.dat")
+    _run([_tool("iverilog"), "-g2012", "-o", str(folder / "column_control.vvp"),
+          "-s", "column_control_dcosim", *srcs], folder)
+    return {step: _logic_run(folder, step) for step in ("10n", "1u")}
+
+
+def _all_edges(t, columns):
+    edges = []
+    for k in range(NBITS):
+        v = columns[f"v(a{k})"]
+        edges += [(x, k, True) for x in _crossings(t, v, rising=True)]
+        edges += [(x, k, False) for x in _crossings(t, v, rising=False)]
+    return sorted(edges)
+
+
+def test_edges_sit_on_the_clock_grid(logic_runs):
+    lists = {}
+    for step, (t, columns) in logic_runs.items():
+        edges = _all_edges(t, columns)
+        assert len(edges) > 250, f"max step {step}: only {len(edges)} output edges"
+        late = [(x / US, k) for x, k, _ in edges
+                if abs((x - OFFSET) % US - 0.5 * US) > 0.05 * NS]
+        assert not late, f"max step {step}: edges off the grid (us, bit): {late[:20]}"
+        lists[step] = {(k, r): [x for x, j, q in edges if (j, q) == (k, r)] for _, k, r in edges}
+    first, second = lists.values()
+    assert first.keys() == second.keys()
+    for key in first:
+        assert len(first[key]) == len(second[key]), f"bit {key[0]}: edge count changes with the max step"
+        # the crossings are interpolated on a line's RC, which is good to a few tens of picoseconds
+        moved = max(abs(a - b) for a, b in zip(first[key], second[key]))
+        assert moved < 0.05 * NS, f"bit {key[0]}: an edge moved by {moved / NS:.4f} ns with the max step"
+
+
+def test_column_control_through_dcosim(logic_runs):
+    t, columns = logic_runs["10n"]
 
     def word(at):
         return _word(_sample(t, columns, at))
 
+    def bit(w, k):
+        return (w >> k) & 1
+
     def field(w, hi, lo):
         return (w >> lo) & ((1 << (hi - lo + 1)) - 1)
 
-    # reset and idle
-    w = word(0.3 * US)
-    assert w == RESET_WORD, f"reset word {w:047b}, want {RESET_WORD:047b}"
-    assert word(_edge(0) + 0.25 * US) == RESET_WORD
+    def rises(k):
+        return _crossings(t, columns[f"v(a{k})"], rising=True)
 
-    # trim
-    want_codes = {4: 0b10000, 3: 0b11000, 2: 0b10100, 1: 0b10110, 0: 0b10101}
-    for b, code in want_codes.items():
-        first = 1 + 8 * (4 - b)
-        for c in (first, first + 7):
-            w = word(_edge(c) + 0.25 * US)
-            assert field(w, 12, 8) == code, f"cycle {c}: code {field(w, 12, 8):05b}, want {code:05b}"
-            assert (w >> 35) & 1 and (w >> 44) & 1 and (w >> 46) & 1, f"cycle {c}: frc/grst_rep_n/boost"
-            assert not (w >> 7) & 1, f"cycle {c}: trim_done early"
-        w = word(_edge(first) + 0.25 * US)
-        assert not (w >> 43) & 1 and not (w >> 39) & 1, f"cycle {first}: arm_n/srst_n not 0"
-        for c in (first + 6, first + 7):
-            w = word(_edge(c) + 0.25 * US)
-            for bit, name in ((34, "rs_rep"), (16, "ld_rep"), (15, "sel"), (14, "smp"), (13, "flag_en")):
-                assert (w >> bit) & 1, f"cycle {c}: {name} not 1"
+    def falls(k):
+        return _crossings(t, columns[f"v(a{k})"], rising=False)
 
-    # trim end
-    # the image runs at a 100 ns precision, so an output may follow its clock edge by one tick
-    def near(x, y, tol=0.15 * US):
+    def near(x, y, tol=0.05 * NS):
         return abs(x - y) < tol
 
-    rises = _crossings(t, columns["v(a7)"], rising=True)
-    assert len(rises) == 1 and near(rises[0], _edge(41)), f"trim_done rose at {rises}"
-    falls = _crossings(t, columns["v(a35)"], rising=False)
-    assert len(falls) == 1 and near(falls[0], _edge(41)), f"frc fell at {falls}"
-    w = word(_edge(41) + 0.25 * US)
-    assert field(w, 12, 8) == 0b10101 and (w >> 7) & 1
+    # reset and idle, held by the registers from the operating point on
+    for at in (0, 0.1 * US, _edge(0) + 0.25 * US):
+        w = word(at)
+        assert w == RESET_WORD, f"word at {at / US} us {w:047b}, want {RESET_WORD:047b}"
+
+    # trim, a force cycle, then seven cycles a bit with frc in the last
+    want_codes = {4: 0b10000, 3: 0b11000, 2: 0b10100, 1: 0b10110, 0: 0b10101}
+    for b, code in want_codes.items():
+        first = 2 + 7 * (4 - b)
+        for c in range(first, first + 7):
+            w = word(_edge(c) + 0.25 * US)
+            p = c - first
+            assert field(w, 12, 8) == code, f"cycle {c}: code {field(w, 12, 8):05b}, want {code:05b}"
+            assert bit(w, 46) and bit(w, 44), f"cycle {c}: boost or grst_rep_n low in the search"
+            assert not bit(w, 7), f"cycle {c}: trim_done early"
+            assert bit(w, 35) == (p == 6 and b != 0), f"cycle {c}: frc {bit(w, 35)} in phase {p}"
+            assert bit(w, 43) == (p != 0) and bit(w, 39) == (p != 0), f"cycle {c}: arm_n/srst_n"
+            assert bit(w, 41) == (1 <= p <= 3), f"cycle {c}: cmp_en {bit(w, 41)} in phase {p}"
+            assert bit(w, 40) == (p == 2), f"cycle {c}: eval {bit(w, 40)} in phase {p}"
+            assert bit(w, 37) == (p == 4), f"cycle {c}: wr {bit(w, 37)} in phase {p}"
+            for k, name in ((34, "rs_rep"), (16, "ld_rep"), (15, "sel"), (14, "smp"), (13, "flag_en")):
+                assert bit(w, k) == (p >= 5), f"cycle {c}: {name} {bit(w, k)} in phase {p}"
+
+    # trim end
+    assert len(rises(7)) == 1 and near(rises(7)[0], _edge(37)), f"trim_done rose at {rises(7)}"
+    assert len(rises(44)) == 1 and near(rises(44)[0], _edge(1)), f"grst_rep_n rose at {rises(44)}"
+    assert len(falls(44)) == 1 and near(falls(44)[0], _edge(37)), f"grst_rep_n fell at {falls(44)}"
+    firsts = [1] + [2 + 7 * step + 6 for step in range(4)]
+    assert [round((x - OFFSET) / US - 0.5) for x in rises(35)] == firsts, f"frc rose at {rises(35)}"
+    assert [round((x - OFFSET) / US - 0.5) for x in falls(35)] == [c + 1 for c in firsts], \
+        f"frc fell at {falls(35)}"
+    w = word(_edge(37) + 0.25 * US)
+    assert field(w, 12, 8) == 0b10101 and bit(w, 7) and not bit(w, 44) and not bit(w, 46)
 
     # first frame
-    arm_falls = _crossings(t, columns["v(a43)"], rising=False)
-    assert any(near(x, _edge(41)) for x in arm_falls), f"arm_n fell at {arm_falls}"
-    grst_rises = _crossings(t, columns["v(a45)"], rising=True)
-    assert len(grst_rises) == 1 and near(grst_rises[0], _edge(43)), f"grst_n rose at {grst_rises}"
-    tint = 256
+    assert any(near(x, _edge(41)) for x in falls(43)), f"arm_n fell at {falls(43)}"
+    grst_rises = rises(45)
+    assert len(grst_rises) == 1 and near(grst_rises[0], _edge(G0)), f"grst_n rose at {grst_rises}"
 
     # checks
-    crst_rises = _crossings(t, columns["v(a42)"], rising=True)
-    want = [_edge(43 + tint - (tint >> k)) for k in (1, 2, 3)]
+    crst_rises = rises(42)
+    want = [_edge(G0 + TINT - (TINT >> k)) for k in (1, 2, 3)]
     assert len(crst_rises) == 3 and all(near(a, b) for a, b in zip(crst_rises, want)), \
         f"crst_n releases at {crst_rises}, want {want}"
 
-    # shutter
-    sh_falls = _crossings(t, columns["v(a38)"], rising=False)
-    sh_rises = _crossings(t, columns["v(a38)"], rising=True)
-    assert len(sh_falls) == 1 and near(sh_falls[0], _edge(43 + tint)), f"sh_n fell at {sh_falls}"
-    assert len(sh_rises) == 1 and near(sh_rises[0] - sh_falls[0], 0.5 * US), \
-        f"sh_n low {[(u - d) / US for u, d in zip(sh_rises, sh_falls)]} us, want 0.5"
+    # clears, eval only with check 3's
+    clears = [G0 + TINT - (TINT >> k) + 16 for k in (1, 2, 3)]
+    assert [round((x - OFFSET) / US - 0.5) for x in rises(36)] == clears, f"clr rose at {rises(36)}"
+    for k, c in zip((1, 2, 3), clears):
+        w = word(_edge(c) + 0.25 * US)
+        assert bit(w, 36) and bit(w, 37) and bit(w, 40) == (k == 3), f"check {k} clear: eval {bit(w, 40)}"
+
+    # shutter, one whole cycle closing at G+TINT
+    sh_falls, sh_rises = falls(38), rises(38)
+    assert len(sh_falls) == 1 and near(sh_falls[0], _edge(G0 + TINT - 1)), f"sh_n fell at {sh_falls}"
+    assert len(sh_rises) == 1 and near(sh_rises[0], _edge(G0 + TINT)), f"sh_n rose at {sh_rises}"
+    assert abs(sh_rises[0] - grst_rises[0] - TINT * US) < 0.01 * NS
     for k, c in zip((1, 2, 3), crst_rises):
-        assert near(sh_falls[0] - c, (tint >> k) * US), f"window {k}: {(sh_falls[0] - c) / US} us"
+        window = sh_rises[0] - c
+        assert abs(window - (TINT >> k) * US) < 0.01 * NS, f"window {k}: {window / US} us"
 
     # next frame start
-    assert word(_edge(43 + tint + 1) + 0.25 * US) is not None
-    w = word(_edge(43 + tint + 1) + 0.25 * US)
-    assert not (w >> 45) & 1 and not (w >> 43) & 1, "grst_n/arm_n not 0 after the transfer"
+    w = word(_edge(G0 + TINT + 1) + 0.25 * US)
+    assert w is not None and not bit(w, 45) and not bit(w, 43), "grst_n/arm_n not 0 after the transfer"

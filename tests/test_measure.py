@@ -89,6 +89,30 @@ def test_reset_seen_only_when_pd_rises_across_the_pulse():
     assert not reset_observed(time, falling, (2e-6, 3e-6))
 
 
+def test_reset_after_the_pulse_does_not_count():
+    time = np.linspace(0, 8e-6, 8001)
+    falling = 1.0 - 0.1 * time / 1e-6
+    later = np.where(time > 3.01e-6, 1.2, falling)
+    assert not reset_observed(time, later, (2e-6, 3e-6))
+    assert reset_observed(time, np.where(time > 2e-6, 1.2, falling), (2e-6, 3e-6))
+
+
+def test_reset_seen_late_in_the_pulse_though_pd_falls_after_it():
+    time = np.linspace(0, 8e-6, 8001)
+    pd = 1.0 - 0.1 * time / 1e-6
+    pd[(time > 2.9e-6) & (time <= 3e-6)] = 1.2
+    pd[time > 3e-6] = 0.2
+    assert reset_observed(time, pd, (2e-6, 3e-6))
+
+
+def test_reset_threshold_is_the_rise_in_volts():
+    time = np.linspace(0, 4e-6, 4001)
+    flat = np.full_like(time, 0.5)
+    assert reset_observed(time, np.where(time > 2.5e-6, 0.53, flat), (2e-6, 3e-6))
+    assert not reset_observed(time, np.where(time > 2.5e-6, 0.51, flat), (2e-6, 3e-6))
+    assert not reset_observed(time, np.where(time > 2.5e-6, 0.47, flat), (2e-6, 3e-6))
+
+
 def test_minimum_picks_the_lowest_point_either_way():
     time = np.linspace(0, 1e-6, 11)
     down = np.linspace(1.0, -0.2, 11)
@@ -108,3 +132,26 @@ def test_wrdata_reading_and_its_failures(tmp_path):
         load_wrdata(os.path.join(CASES, "wrdata_good.txt"), ["v(c)"])
     with pytest.raises(MeasureError):
         load_wrdata(str(tmp_path / "missing.txt"), ["v(a)"])
+
+
+def write_wrdata(path, rows):
+    path.write_text(" time v(a) v(b)\n" + "".join(f" {t} {a} {b}\n" for t, a, b in rows))
+    return str(path)
+
+
+def test_wrdata_time_must_not_run_backwards(tmp_path):
+    steady = write_wrdata(tmp_path / "steady.txt", [(0.0, 0.1, 1.0), (1e-6, 0.2, 1.0), (1e-6, 0.3, 1.0)])
+    assert list(load_wrdata(steady, ["v(a)"])["v(a)"]) == pytest.approx([0.1, 0.2, 0.3])
+    backwards = write_wrdata(tmp_path / "backwards.txt", [(0.0, 0.1, 1.0), (2e-6, 0.2, 1.0), (1e-6, 0.3, 1.0)])
+    with pytest.raises(MeasureError):
+        load_wrdata(backwards, ["v(a)"])
+
+
+@pytest.mark.parametrize("garbled", ["nan", "inf", "-inf"])
+def test_wrdata_value_must_be_finite(tmp_path, garbled):
+    path = write_wrdata(tmp_path / "garbled.txt", [(0.0, 0.1, 1.0), (1e-6, 0.2, garbled), (2e-6, 0.3, 1.0)])
+    with pytest.raises(MeasureError):
+        load_wrdata(path, ["v(a)"])
+    path = write_wrdata(tmp_path / "garbled_time.txt", [(0.0, 0.1, 1.0), (garbled, 0.2, 1.0)])
+    with pytest.raises(MeasureError):
+        load_wrdata(path, ["v(a)"])

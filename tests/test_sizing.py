@@ -103,6 +103,81 @@ def test_trim_dac_netlist_is_fully_sized(printed):
     assert set(netlist("trim_dac")) == listed
 
 
+# trim dac
+
+def trim_dac_netlist():
+    ports, devices = None, {}
+    for raw in (ROOT / "spice" / "trim_dac.spice").read_text().splitlines():
+        words = raw.split("$", 1)[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            ports = set(words[2:])
+        elif words[0].lower().startswith("x"):
+            devices[words[0].lower()] = words[1:]
+    assert ports, "spice/trim_dac.spice has no .subckt line"
+    return ports, devices
+
+
+def thin_oxide_nodes():
+    ports, devices = trim_dac_netlist()
+    nodes = set()
+    for words in devices.values():
+        if len(words) > 4 and words[4].startswith("sg13_lv_"):
+            nodes.update(n if n in ports else f"xdut.{n}" for n in words[:4] if n not in ("vdd", "vss"))
+    return nodes
+
+
+def test_trim_dac_keeps_thin_oxide_off_the_rail():
+    ports, devices = trim_dac_netlist()
+    for name, words in devices.items():
+        if words[4].startswith("sg13_lv_"):
+            assert not {"vrail", "cmp_en_n", "vddh", "mirror"} & set(words[:4]), name
+    # the well at vddh is what the string's placement relies on
+    assert devices["xfollow"][:5] == ["vss", "select", "vrail", "vddh", "sg13_hv_pmos"]
+
+
+def test_trim_dac_bench_watches_every_thin_oxide_node():
+    watched = set()
+    for line in (ROOT / "benches" / "dac.sp").read_text().splitlines():
+        match = re.fullmatch(r"set lv_nodes = \((.*)\)", line.strip())
+        if match:
+            watched.update(n for n in match.group(1).split() if n != "$lv_nodes")
+    nodes = thin_oxide_nodes()
+    assert len(nodes) == 76
+    assert watched == nodes
+
+
+def rhigh_ohms(length):
+    import numpy as np
+    with open(BUILT / "rhigh.csv", newline="") as handle:
+        rows = [r for r in csv.DictReader(handle) if float(r["w_um"]) == 1.0]
+    slope, ends = np.polyfit([float(r["l_um"]) for r in rows], [float(r["r_ohm"]) for r in rows], 1)
+    return slope * length + ends
+
+
+def test_trim_dac_string_places_the_taps(printed):
+    import trim_dac
+    size = trim_dac.string(tables.Tables())
+    segment = rhigh_ohms(size["xseg0"]["l"])
+    rppd = 258.0 * size["xbottom_rppd"]["l"] + 60.0
+    bottom = rhigh_ohms(size["xbottom"]["l"]) + rppd
+    total = bottom + 32 * segment + rhigh_ohms(size["xtop"]["l"])
+    assert all(size[f"xseg{k}"] == size["xseg0"] for k in range(32))
+    assert total == pytest.approx(1.2e6, rel=0.01)
+    # tap 16 at 0.462 V and 13.9 mV a tap, the 10.1 mV rail step over the follower's gain of 0.724
+    assert 1.2 * (bottom + 16 * segment) / total == pytest.approx(0.462, abs=1e-3)
+    assert 1.2 * segment / total == pytest.approx(13.95e-3, rel=0.01)
+    assert rppd / bottom == pytest.approx(0.507, abs=0.005)
+
+
+def test_trim_dac_rppd_below_its_contacts_raises():
+    import trim_dac
+    assert trim_dac.rppd_length(60.0 + 258.0 * 100) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        trim_dac.rppd_length(50.0)
+
+
 # synthetic tables
 
 def write(folder, name, header, rows):
@@ -164,6 +239,31 @@ def test_passive_and_switch_helpers(synthetic):
     assert loaded.inverter_delay("lv", 30e-15) == pytest.approx(7e-10, rel=1e-6)
 
 
+def unequal_edges(folder, slow_fall):
+    # one edge takes 3e-11 s/fF + 50 ps, the other 1e-11 s/fF
+    rows = []
+    for c in (10, 20, 40):
+        slow, fast = 3e-11 * c + 5e-11, 1e-11 * c
+        rows.append(["lv", 0.15, 0.3, 0.13, c * 1e-15] + ([slow, fast] if slow_fall else [fast, slow]))
+    write(folder, "inverter.csv", tables.COLUMNS["inverter"], rows)
+    return tables.Tables(folder)
+
+
+@pytest.mark.parametrize("slow_fall", [True, False])
+def test_inverter_delay_takes_the_slower_edge(synthetic, slow_fall):
+    loaded = unequal_edges(synthetic, slow_fall)
+    assert loaded.inverter_delay("lv", 30e-15) == pytest.approx(9.5e-10, rel=1e-6)
+    assert loaded.inverter_delay("lv", 0.0) == pytest.approx(5e-11, rel=1e-6)
+
+
+@pytest.mark.parametrize("slow_fall", [True, False])
+def test_inverter_scale_follows_the_slower_edge(synthetic, slow_fall):
+    import sample_hold
+    # 2.75 ns at 90 fF against a 1 ns edge, where the faster edge alone would keep the minimal stage
+    stage = sample_hold.inverter(unequal_edges(synthetic, slow_fall), 90e-15)
+    assert stage == {"wn": pytest.approx(0.45), "wp": pytest.approx(0.9), "l": pytest.approx(0.13)}
+
+
 def test_missing_table_raises(synthetic):
     (synthetic / "rhigh.csv").unlink()
     with pytest.raises(tables.TableError):
@@ -190,3 +290,61 @@ def test_empty_table_raises(synthetic):
     write(synthetic, "cmim.csv", tables.COLUMNS["cmim"], [])
     with pytest.raises(tables.TableError):
         tables.Tables(synthetic)
+
+
+# column load
+
+def column_load_devices():
+    devices = {}
+    for raw in (ROOT / "spice" / "column_load.spice").read_text().splitlines():
+        words = raw.split("$", 1)[0].split()
+        if words and words[0].lower().startswith("x"):
+            devices[words[0].lower()] = words[1:5]
+    return devices
+
+
+def test_column_load_netlist_is_fully_sized(printed):
+    listed = {line.split()[1] for line in printed if line.startswith("column_load ")}
+    assert set(netlist("column_load")) == listed
+
+
+def test_column_load_legs_are_stacked_units():
+    import column_load
+    devices = column_load_devices()
+    for line, pin, enable in (("col", "col", "ld"), ("rep", "col_rep", "ld_rep")):
+        node = pin
+        for place in range(1, column_load.STACK + 1):
+            drain, gate, source, bulk = devices[f"xleg_{line}{place}"]
+            assert (drain, gate, bulk) == (node, "nbias", "vss"), f"xleg_{line}{place}"
+            node = source
+        assert devices[f"xswitch_{line}"][:3] == [node, enable, "vss"], f"xswitch_{line}"
+
+
+class LoadTables:
+    def __init__(self, scale):
+        self.scale = scale
+
+    def current_density(self, device, l_um, gm_id):
+        # the unit's 62.5 nA/um falls at gm/id 5 ln(scale)
+        return self.scale * 6.25e-8 * math.exp(-gm_id / 5)
+
+    def switch_resistance(self, device, l_um, w_um, low, high):
+        return 500.0 / w_um
+
+
+def test_column_load_sizes_known_answer():
+    import column_load
+    sized = column_load.sizes(LoadTables(scale=1000))
+    legs = {name: size for name, size in sized.items() if name.startswith("xleg_")}
+    assert sorted(legs) == ["xleg_col1", "xleg_col2", "xleg_rep1", "xleg_rep2"]
+    for size in legs.values():
+        assert size == {"w": 4.0, "l": 2.0, "m": 12}
+    # 500 ohm um at 1.9 uA for 1 mV
+    assert sized["xswitch_col"]["w"] == pytest.approx(0.95, rel=1e-6)
+    assert sized["xswitch_rep"] == sized["xswitch_col"]
+
+
+def test_column_load_refuses_strong_inversion():
+    import column_load
+    with pytest.raises(ValueError):
+        column_load.sizes(LoadTables(scale=10))

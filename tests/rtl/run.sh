@@ -19,7 +19,7 @@ bench() {
   local log=$OUT/$name.log
   echo "== bench $name"
   if ! "$IVERILOG" -g2012 -o "$OUT/$name.vvp" -s tb_column_control "$@" \
-       tests/rtl/tb_column_control.sv $RTL > "$OUT/$name.build.log" 2>&1; then
+       tests/rtl/tb_column_control.sv $RTL rtl/cosim/column_control_dcosim.sv > "$OUT/$name.build.log" 2>&1; then
     sed 's/^/  /' "$OUT/$name.build.log"
     bad "$name: build"
     return

@@ -6,6 +6,7 @@ module tb_column_control;
   localparam real PERIOD = 1000.0;
   localparam int  FRAME  = TINT + 3;
   localparam int  G0     = 43;
+  localparam int  DONE   = 37;
   localparam int  R1     = TINT - (TINT >> 1);
   localparam int  R2     = TINT - (TINT >> 2);
   localparam int  R3     = TINT - (TINT >> 3);
@@ -18,13 +19,35 @@ module tb_column_control;
 
   always #(PERIOD/2) clk = ~clk;
 
+  // the d_cosim arrangement of the benches: the image on a clock and reset
+  // 100 ns late, flag from a falling-edge flip-flop, and the output registers
+  // on the clock itself
+  reg clk_late = 1'b0, rst_late = 1'b1, flag_held = 1'b0;
+  always @(clk)   clk_late <= #100 clk;
+  always @(rst_n) rst_late <= #100 rst_n;
+  always @(negedge clk) begin
+    #10;
+    flag_held = flag;
+  end
+  wire [14:0] image_hi;
+  wire [31:0] image_lo;
+  reg  [46:0] image_q;
+  column_control_dcosim #(.TINT(TINT), .MROW(MROW)) image (
+    .in_vec({clk_late, rst_late, flag_held}), .out_hi(image_hi), .out_lo(image_lo));
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) image_q <= reset_vec();
+    else        image_q <= {image_hi, image_lo};
+
   // out_vec fields
   wire        o_boost      = out_vec[46];
   wire        o_grst_n     = out_vec[45];
   wire        o_grst_rep_n = out_vec[44];
   wire        o_arm_n      = out_vec[43];
   wire        o_crst_n     = out_vec[42];
+  wire        o_cmp_en     = out_vec[41];
+  wire        o_eval       = out_vec[40];
   wire        o_sh_n       = out_vec[38];
+  wire        o_clr        = out_vec[36];
   wire        o_frc        = out_vec[35];
   wire [15:0] o_rs         = out_vec[33:18];
   wire        o_sel        = out_vec[15];
@@ -93,28 +116,31 @@ module tb_column_control;
     return v;
   endfunction
 
-  // expected out_vec in cycle c, late for the low clock phase
-  function automatic [46:0] golden(input integer c, input bit late);
+  // expected out_vec in cycle c
+  function automatic [46:0] golden(input integer c);
     reg [46:0] v;
     integer b, p, o, f, r, q, rk;
     v = reset_vec();
     v[45] = (c >= G0);                   // grst_n
-    v[7]  = (c >= 41);                   // trim_done
-    v[12:8] = (c >= 41) ? final_code : 5'b10000;
+    v[7]  = (c >= DONE);                 // trim_done
+    v[12:8] = (c >= DONE) ? final_code : 5'b10000;
 
-    // trim
-    if (c >= 1 && c <= 40) begin
-      b = 4 - (c - 1) / 8;
-      p = (c - 1) % 8;
-      v[12:8] = golden_code(b);
+    // trim, a force cycle, then seven cycles a bit
+    if (c == 1) begin
       v[46] = 1; v[44] = 1; v[35] = 1;   // boost grst_rep_n frc
+    end
+    if (c >= 2 && c < DONE) begin
+      b = 4 - (c - 2) / 7;
+      p = (c - 2) % 7;
+      v[12:8] = golden_code(b);
+      v[46] = 1; v[44] = 1;              // boost grst_rep_n
       case (p)
         0: begin v[43] = 0; v[39] = 0; end
-        2: v[41] = 1;
-        3: begin v[41] = 1; v[40] = 1; end
-        4: v[41] = 1;
-        5: v[37] = 1;
-        6, 7: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; end
+        1, 3: v[41] = 1;
+        2: begin v[41] = 1; v[40] = 1; end
+        4: v[37] = 1;
+        5: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; end
+        6: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; v[35] = (b != 0); end
         default: ;
       endcase
     end
@@ -146,12 +172,12 @@ module tb_column_control;
         if (o >= rk && o <= rk + 15) begin
           v[18 + o - rk] = 1; v[17] = 1; v[14] = 1; v[13] = 1;
         end
-        if (o == rk + 16) begin v[37] = 1; v[36] = 1; end
+        if (o == rk + 16) begin v[37] = 1; v[36] = 1; v[40] = (k == 3); end
       end
 
       // transfer
-      if (o == TINT - 2) v[39] = 0;
-      if (o == TINT && !late) v[38] = 0;
+      if (o == TINT - 3) v[39] = 0;
+      if (o == TINT - 1) v[38] = 0;
     end
     return v;
   endfunction
@@ -174,15 +200,17 @@ module tb_column_control;
       c = n;
       #(PERIOD/4);
       if (running && rst_n) begin
-        g = golden(c, 0);
+        g = golden(c);
         if (out_vec === g) n_pass++;
         else ok(0, $sformatf("cycle %0d (clk high):%s", c, diff_string(out_vec, g)));
+        ok(image_q === out_vec, $sformatf("cycle %0d (clk high), d_cosim image:%s", c, diff_string(image_q, out_vec)));
       end
       #(PERIOD/2);
       if (running && rst_n) begin
-        g = golden(c, 1);
+        g = golden(c);
         if (out_vec === g) n_pass++;
         else ok(0, $sformatf("cycle %0d (clk low):%s", c, diff_string(out_vec, g)));
+        ok(image_q === out_vec, $sformatf("cycle %0d (clk low), d_cosim image:%s", c, diff_string(image_q, out_vec)));
       end
     end else if (checking && !rst_n) begin
       #(PERIOD/4);
@@ -241,8 +269,9 @@ module tb_column_control;
   end
 
   // release edges
-  realtime t_release, t_crst[1:3], t_shutter;
+  realtime t_release, t_crst[1:3], t_shutter, t_rst_release;
   integer  releases_seen = 0, crst_seen = 0, shutters_seen = 0;
+  bit      shutter_open = 0, latch_cleared = 0;
   function automatic integer cycle_of(input realtime t);
     return $rtoi((t - t_edge0) / PERIOD + 0.5);
   endfunction
@@ -259,6 +288,7 @@ module tb_column_control;
     t_release = $realtime;
     releases_seen++;
     crst_seen = 0;
+    latch_cleared = 0;
   end
 
   always @(posedge o_crst_n) if (running && rst_n) begin
@@ -274,29 +304,78 @@ module tb_column_control;
     crst_seen++;
   end
 
+  // shutter, one whole cycle that closes the windows
   always @(negedge o_sh_n) if (running && rst_n) begin
     t_shutter = $realtime;
+    shutter_open = 1;
     ok(crst_seen == 3, $sformatf("shutter after %0d checks, want 3", crst_seen));
-    ok(on_rise($realtime), "shutter edge not on a rising clock edge");
+    ok(latch_cleared, "shutter opened with no latch-clearing eval in the last window");
+    ok(on_rise($realtime), "shutter opened off a rising clock edge");
+    ok($realtime - t_release == (TINT - 1) * PERIOD,
+       $sformatf("shutter opened at G+%.3f, want G+%0d", ($realtime - t_release) / PERIOD, TINT - 1));
+  end
+  always @(posedge o_sh_n) if (running && rst_n && shutter_open) begin
+    shutter_open = 0;
+    ok(on_rise($realtime), "shutter closed off a rising clock edge");
+    ok($realtime - t_shutter == PERIOD,
+       $sformatf("sh_n low for %.1f ns, want %.1f", $realtime - t_shutter, PERIOD));
     ok($realtime - t_release == TINT * PERIOD,
-       $sformatf("window G..shutter = %.3f cycles, want TINT=%0d", ($realtime - t_release) / PERIOD, TINT));
+       $sformatf("window G..shutter close = %.3f cycles, want TINT=%0d", ($realtime - t_release) / PERIOD, TINT));
     for (int k = 1; k <= 3; k++)
       ok($realtime - t_crst[k] == (TINT >> k) * PERIOD,
-         $sformatf("window crst_n release %0d..shutter = %.3f cycles, want %0d", k,
+         $sformatf("window crst_n release %0d..shutter close = %.3f cycles, want %0d", k,
                    ($realtime - t_crst[k]) / PERIOD, TINT >> k));
     shutters_seen++;
   end
-  always @(posedge o_sh_n) if (running && rst_n && shutters_seen > 0)
-    ok($realtime - t_shutter == PERIOD / 2,
-       $sformatf("sh_n low for %.1f ns, want %.1f", $realtime - t_shutter, PERIOD / 2));
+
+  // latch-clearing eval
+  // eval comes with clr once a frame, at check 3's clear of Cs, and never
+  // with the clears after checks 1 and 2 or after the mantissa readout
+  integer clears_seen = 0;
+  always @(posedge clk) if (running) begin
+    #(PERIOD/4);
+    if (running && rst_n && o_clr === 1'b1) begin
+      clears_seen++;
+      if (crst_seen == 3 && !shutter_open && $realtime > t_crst[3]) begin
+        ok(o_eval === 1'b1, "no eval with check 3's clear");
+        ok(!latch_cleared, "second latch-clearing eval in a frame");
+        latch_cleared = 1;
+      end else begin
+        ok(o_eval === 1'b0, $sformatf("eval with the clr at cycle %0d, after check %0d", n, crst_seen));
+      end
+    end
+  end
+
+  // search order
+  // the replica's pd floats from the wake through eval, and the replica
+  // stays out of global reset through the whole search
+  integer forces_seen = 0;
+  always @(posedge clk) if (running) begin
+    #(PERIOD/4);
+    if (running && rst_n && n >= 1 && n < DONE) begin
+      ok(o_grst_rep_n === 1'b1, $sformatf("grst_rep_n low at search cycle %0d", n));
+      ok(!(o_frc === 1'b1 && (o_cmp_en === 1'b1 || o_eval === 1'b1)),
+         $sformatf("frc with cmp_en or eval at cycle %0d", n));
+      if (o_frc === 1'b1) forces_seen++;
+    end else if (running && rst_n) begin
+      ok(o_grst_rep_n === 1'b0, $sformatf("grst_rep_n high outside the search at cycle %0d", n));
+      ok(o_frc === 1'b0, $sformatf("frc high outside the search at cycle %0d", n));
+    end
+  end
+  always @(posedge o_cmp_en) if (running && rst_n && n < DONE)
+    ok(o_frc === 1'b0, $sformatf("wake at cycle %0d with frc still high", n));
+  always @(posedge o_grst_rep_n) if (running && rst_n)
+    ok(n == 1, $sformatf("grst_rep_n rose at cycle %0d, want 1", n));
+  always @(negedge o_grst_rep_n) if (running && rst_n)
+    ok(n == DONE, $sformatf("grst_rep_n fell at cycle %0d, want %0d", n, DONE));
 
   // trim end
-  always @(posedge o_trim_done) if (running && rst_n)
-    ok(n == 41, $sformatf("trim_done rose at cycle %0d, want 41", n));
-  always @(negedge o_frc) if (running && rst_n)
-    ok(n == 41, $sformatf("frc fell at cycle %0d, want 41", n));
-  always @(o_frc or o_grst_rep_n) if (checking)
-    #0.001 ok(o_frc === o_grst_rep_n, "grst_rep_n differs from frc");
+  always @(posedge o_trim_done) if (running && rst_n) begin
+    ok(n == DONE, $sformatf("trim_done rose at cycle %0d, want %0d", n, DONE));
+    ok($realtime - t_rst_release <= 40 * PERIOD,
+       $sformatf("trim took %.2f cycles from the reset release, want at most 40",
+                 ($realtime - t_rst_release) / PERIOD));
+  end
 
   // reset and case runs
   task automatic apply_reset(input integer trip_code, input bit boundary_case, input integer case_seed);
@@ -313,7 +392,9 @@ module tb_column_control;
     @(negedge clk);
     #77;
     n = -1; n_checks = 0; releases_seen = 0; crst_seen = 0; shutters_seen = 0; replica_before = 0;
+    shutter_open = 0; latch_cleared = 0; forces_seen = 0;
     rst_n = 1;
+    t_rst_release = $realtime;
     running = 1;
   endtask
 
@@ -321,7 +402,7 @@ module tb_column_control;
                           input integer case_seed);
     apply_reset(trip_code, boundary_case, case_seed);
 
-    wait (n == 41); @(negedge clk);
+    wait (n == DONE); @(negedge clk);
     ok(o_code === golden_code(-1) && o_trim_done === 1'b1,
        $sformatf("trim: code %0d, want %0d (trip %0d%s)", o_code, golden_code(-1), trip,
                  boundary_case ? ", boundary flag" : ""));
@@ -333,6 +414,7 @@ module tb_column_control;
     @(negedge clk);
     ok(releases_seen == frames + 1, $sformatf("%0d release edges, want %0d", releases_seen, frames + 1));
     ok(shutters_seen == frames, $sformatf("%0d shutters, want %0d", shutters_seen, frames));
+    ok(forces_seen == 5, $sformatf("frc high in %0d search cycles, want 5", forces_seen));
     $display("case trip=%0d%s seed=%0d: %0d frames, code %0d, %0d passed, %0d failed so far",
              trip, boundary_case ? " (boundary)" : "", case_seed, frames, o_code, n_pass, n_fail);
   endtask

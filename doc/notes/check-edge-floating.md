@@ -10,3 +10,9 @@ pixel therefore trips 25 to 35 mV lower than the replica. The fix to make is a s
 force switch before the wake, so that the replica decides with a floating pd as every array pixel does,
 with the replica's global reset held high through the whole search. The rows check_edge_decisions stand on
 the pending list with the measured figure.
+
+The gate-input comparator that replaced the clamp (note "Charge taken from pd by the check") takes no charge
+from pd through pdx, but while cmp_rail is at the rail its input's well lifts a floating pd through the gate
+for the length of the check. The search now ends frc a whole cycle before each wake (note "Column control
+logic"), so the replica decides with a floating pd and the trim cancels the lift. The pending row
+check_edge_decisions still records the figure measured with the clamp.
