@@ -2,7 +2,7 @@ molsnap storage droop: pixel_tile holding two dark and two bright mantissas for 
 
 * gmin is lowered to 1e-18 S so that the solver's own conductance adds no leakage to cs
 .option method=gear reltol=1e-4 gmin=1e-18
-.param light={0.55n*vdd}
+.param light={0.95n*vdd}
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -19,7 +19,11 @@ rdrive in out 2k $ row or column driver outside the slice
 cline out 0 {c} $ estimated wire and gate load of the line
 .ends line
 
-* frame start, 32 us exposure, transfer, next frame start
+* clear of the last frame, frame start, 32 us exposure, transfer, next frame start
+* the bench opens with the wr and clr pulse that ends every frame, so each Cs starts driven to ground
+* and the operating point solves without a floating storage node
+vwr s_wr 0 pwl(0 {vddh} 1u {vddh} 1.003u 0)
+vclr s_clr 0 pwl(0 {vdd} 1u {vdd} 1.003u 0)
 vgrst s_grst_n 0 pwl(0 0 2u 0 2.003u {vddh} 35u {vddh} 35.003u 0 37u 0 37.003u {vddh})
 varm s_arm_n 0 pwl(0 0 2u 0 2.003u {vdd} 35u {vdd} 35.003u 0 37u 0 37.003u {vdd})
 vsrst s_srst_n 0 pwl(0 {vddh} 32u {vddh} 32.003u 0 33u 0 33.003u {vddh})
@@ -37,8 +41,8 @@ xl_sh s_sh_n sh_n line c=80f
 xl_crst s_high crst_n line c=80f
 xl_cmp s_low cmp_en line c=80f
 xl_eval s_low eval line c=80f
-xl_wr s_low wr line c=80f
-xl_clr s_low clr line c=80f
+xl_wr s_wr wr line c=80f
+xl_clr s_clr clr line c=80f
 xl_rs0 s_low rs0 line c=10f
 xl_rs1 s_low rs1 line c=10f
 xl_code4 s_code4 code4 line c=10f
@@ -53,11 +57,18 @@ ccol1 col1 vss 0.3p $ sixteen pixels and the column wire
 xtile pd0 pd1 pd2 pd3 col0 col1 grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs0 rs1 vdd vddh vrail vss pixel_tile
 
 .control
-save v(xtile.xp0.cs) v(xtile.xp1.cs) v(xtile.xp2.cs) v(xtile.xp3.cs) pd1
+save v(xtile.xp0.cs) v(xtile.xp1.cs) v(xtile.xp2.cs) v(xtile.xp3.cs) pd0 pd1 vdd
 tran 10n 1040u 0 1u
 
 * levels at the transfer
+meas tran vdd_level find v(vdd) at=1u
 meas tran bright_pd find v(pd1) at=33.9u
+meas tran dark_pd find v(pd0) at=33.9u
+let bright_fraction = bright_pd/vdd_level
+if (bright_fraction lt 0.05) or (bright_fraction gt 0.15)
+  echo "error: the bright pixels did not reach 0.1 vdd at the transfer"
+  quit 1
+end
 
 * hold from the release of the new frame start
 meas tran start0 find v(xtile.xp0.cs) at=37.1u
@@ -109,6 +120,7 @@ echo "change3_mv = $&change3_mv"
 echo "dark_v = $&start0"
 echo "bright_v = $&start1"
 echo "bright_pd_v = $&bright_pd"
+echo "dark_pd_v = $&dark_pd"
 .endc
 
 .end

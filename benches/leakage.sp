@@ -126,10 +126,11 @@ meas tran shutter_check_uncleared find through_uncleared at=16531u
 let injected = dim*(16531e-6 - 37.1e-6) + 2*charge
 let gain_cleared = cpd_frame_cleared*(check_cleared - start_cleared) + injected
 let gain_uncleared = cpd_frame_uncleared*(check_uncleared - start_uncleared) + injected
-let pd_error_mv_cleared = 1e3*(shutter_check_cleared - shutter_start_cleared)/cpd_frame_cleared
-let pd_error_mv_uncleared = 1e3*(shutter_check_uncleared - shutter_start_uncleared)/cpd_frame_uncleared
-let pd_total_error_mv_cleared = 1e3*gain_cleared/cpd_frame_cleared
-let pd_total_error_mv_uncleared = 1e3*gain_uncleared/cpd_frame_uncleared
+* magnitudes, because charge that leaks either way is an error on the stored value
+let pd_error_mv_cleared = 1e3*abs(shutter_check_cleared - shutter_start_cleared)/cpd_frame_cleared
+let pd_error_mv_uncleared = 1e3*abs(shutter_check_uncleared - shutter_start_uncleared)/cpd_frame_uncleared
+let pd_total_error_mv_cleared = 1e3*abs(gain_cleared)/cpd_frame_cleared
+let pd_total_error_mv_uncleared = 1e3*abs(gain_uncleared)/cpd_frame_uncleared
 
 * release of check 1 to check 2, cleared pixel
 * pd's gain is its slope less the known injected charge, and Cs's loss is taken on cap_cmim and its wire
@@ -140,9 +141,9 @@ meas tran shutter_next find through_cleared at=24781u
 meas tran cleared_cs find v(xcleared.cs) at=16554.1u
 meas tran next_cs find v(xcleared.cs) at=24781u
 let cs_cap = @c.xcleared.xcs.c1[capacitance] + 1e-15
-let pd_gain_fc = 1e15*(cpd_interval_cleared*(next_pd - release_pd) + dim*(24781e-6 - 16537.1e-6) + 2*charge)
-let shutter_gain_fc = 1e15*(shutter_next - shutter_release)
-let cs_loss_fc = 1e15*cs_cap*(cleared_cs - next_cs)
+let pd_gain_fc = 1e15*abs(cpd_interval_cleared*(next_pd - release_pd) + dim*(24781e-6 - 16537.1e-6) + 2*charge)
+let shutter_gain_fc = 1e15*abs(shutter_next - shutter_release)
+let cs_loss_fc = 1e15*cs_cap*abs(cleared_cs - next_cs)
 
 * sequence checks: dark mantissa stored, cleared or kept, both pixels above the trip at check 1, Cs low after the flag readout
 meas tran mantissa_v find v(xcleared.cs) at=37.1u

@@ -23,6 +23,12 @@ vprobe_vddh vddh pixel_vddh 0
 vprobe_rail vrail pixel_rail 0
 ibias vddh ibias 0.25u
 
+* row and column drivers outside the slice
+.subckt line in out c=60f
+rdrive in out 2k
+cline out 0 {c}
+.ends line
+
 * pixel under test
 xpixel pd col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs pixel_vdd pixel_vddh pixel_rail vss pixel
 
@@ -34,7 +40,7 @@ ipd pd vss pwl(0 {photo} {finish} {photo} {finish+edge} 0)
 xload col col_rep ld ld_rep ibias nbias vdd vss column_load
 ccol col vss 50f $ column line, 256 um of metal 2 as in the column
 ccol_rep col_rep vss 10f $ replica line as in the column
-rld_rep logic_low ld_rep 2k
+xl_ld_rep logic_low ld_rep line c=10f
 
 * rail at code 16
 xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
@@ -42,24 +48,24 @@ crail vrail vss 50f $ rail wire as in the column
 crail_n cmp_en_n vss 50f $ header line wire as in the column
 vlogic_high logic_high 0 {vdd}
 vlogic_low logic_low 0 0
-rcode4 logic_high code4 2k
-rcode3 logic_low code3 2k
-rcode2 logic_low code2 2k
-rcode1 logic_low code1 2k
-rcode0 logic_low code0 2k
+xl_code4 logic_high code4 line c=10f
+xl_code3 logic_low code3 line c=10f
+xl_code2 logic_low code2 line c=10f
+xl_code1 logic_low code1 line c=10f
+xl_code0 logic_low code0 line c=10f
 
 * frame start
 * the first low pulse on grst_n and arm_n only prepares pd and the latch for the transfer
 vgrst_n grst_n_drive 0 pwl(0 0 2u 0 {2u+edge} {vddh}
 + {transfer+3u} {vddh} {transfer+3u+edge} 0 {transfer+5u} 0 {transfer+5u+edge} {vddh})
-rgrst_n grst_n_drive grst_n 2k
+xl_grst_n grst_n_drive grst_n line c=80f
 varm_n arm_n_drive 0 pwl(0 0 2u 0 {2u+edge} {vdd}
 + {transfer+3u} {vdd} {transfer+3u+edge} 0 {transfer+5u} 0 {transfer+5u+edge} {vdd})
-rarm_n arm_n_drive arm_n 2k
+xl_arm_n arm_n_drive arm_n line c=80f
 
 * transfer
 vsh_n sh_n_drive 0 pwl(0 {vddh} {transfer+2u} {vddh} {transfer+2u+edge} 0 {transfer+2.5u} 0 {transfer+2.5u+edge} {vddh})
-rsh_n sh_n_drive sh_n 2k
+xl_sh_n sh_n_drive sh_n line c=80f
 
 * storage precharge, at the transfer and at each check
 vsrst_n srst_n_drive 0 pwl(0 {vddh}
@@ -67,32 +73,34 @@ vsrst_n srst_n_drive 0 pwl(0 {vddh}
 + {check1+1u} {vddh} {check1+1u+edge} 0 {check1+2u} 0 {check1+2u+edge} {vddh}
 + {check2+1u} {vddh} {check2+1u+edge} 0 {check2+2u} 0 {check2+2u+edge} {vddh}
 + {check3+1u} {vddh} {check3+1u+edge} 0 {check3+2u} 0 {check3+2u+edge} {vddh})
-rsrst_n srst_n_drive srst_n 2k
+xl_srst_n srst_n_drive srst_n line c=80f
 
 * checks
 vboost boost_drive 0 pwl(0 0
 + {check1} 0 {check1+edge} {vdd} {check1+5u} {vdd} {check1+5u+edge} 0
 + {check2} 0 {check2+edge} {vdd} {check2+5u} {vdd} {check2+5u+edge} 0
 + {check3} 0 {check3+edge} {vdd} {check3+5u} {vdd} {check3+5u+edge} 0)
-rboost boost_drive boost 2k
+xl_boost boost_drive boost line c=10f
 vcmp_en cmp_en_drive 0 pwl(0 0
 + {check1+2u} 0 {check1+2u+edge} {vdd} {check1+5u} {vdd} {check1+5u+edge} 0
 + {check2+2u} 0 {check2+2u+edge} {vdd} {check2+5u} {vdd} {check2+5u+edge} 0
 + {check3+2u} 0 {check3+2u+edge} {vdd} {check3+5u} {vdd} {check3+5u+edge} 0)
-rcmp_en cmp_en_drive cmp_en 2k
+xl_cmp_en cmp_en_drive cmp_en line c=80f
 veval eval_drive 0 pwl(0 0
 + {check1+3u} 0 {check1+3u+edge} {vdd} {check1+4u} {vdd} {check1+4u+edge} 0
 + {check2+3u} 0 {check2+3u+edge} {vdd} {check2+4u} {vdd} {check2+4u+edge} 0
 + {check3+3u} 0 {check3+3u+edge} {vdd} {check3+4u} {vdd} {check3+4u+edge} 0)
-reval eval_drive eval 2k
+xl_eval eval_drive eval line c=80f
 vcrst_n crst_n_drive 0 pwl(0 {vddh}
 + {check1+5u} {vddh} {check1+5u+edge} 0 {check1+6u} 0 {check1+6u+edge} {vddh}
 + {check2+5u} {vddh} {check2+5u+edge} 0 {check2+6u} 0 {check2+6u+edge} {vddh}
 + {check3+5u} {vddh} {check3+5u+edge} 0 {check3+6u} 0 {check3+6u+edge} {vddh})
-rcrst_n crst_n_drive crst_n 2k
+xl_crst_n crst_n_drive crst_n line c=80f
 
 * flag writes and clears
-vwr wr_drive 0 pwl(0 0
+* the run opens with the clear that ends every frame, so Cs starts driven to ground and the operating
+* point solves without a floating storage node
+vwr wr_drive 0 pwl(0 {vddh} 1u {vddh} {1u+edge} 0
 + {transfer+16u} 0 {transfer+16u+edge} {vddh} {transfer+17u} {vddh} {transfer+17u+edge} 0
 + {check1+5u} 0 {check1+5u+edge} {vddh} {check1+6u} {vddh} {check1+6u+edge} 0
 + {check1+7u} 0 {check1+7u+edge} {vddh} {check1+8u} {vddh} {check1+8u+edge} 0
@@ -100,13 +108,13 @@ vwr wr_drive 0 pwl(0 0
 + {check2+7u} 0 {check2+7u+edge} {vddh} {check2+8u} {vddh} {check2+8u+edge} 0
 + {check3+5u} 0 {check3+5u+edge} {vddh} {check3+6u} {vddh} {check3+6u+edge} 0
 + {check3+7u} 0 {check3+7u+edge} {vddh} {check3+8u} {vddh} {check3+8u+edge} 0)
-rwr wr_drive wr 2k
-vclr clr_drive 0 pwl(0 0
+xl_wr wr_drive wr line c=80f
+vclr clr_drive 0 pwl(0 {vdd} 1u {vdd} {1u+edge} 0
 + {transfer+16u} 0 {transfer+16u+edge} {vdd} {transfer+17u} {vdd} {transfer+17u+edge} 0
 + {check1+7u} 0 {check1+7u+edge} {vdd} {check1+8u} {vdd} {check1+8u+edge} 0
 + {check2+7u} 0 {check2+7u+edge} {vdd} {check2+8u} {vdd} {check2+8u+edge} 0
 + {check3+7u} 0 {check3+7u+edge} {vdd} {check3+8u} {vdd} {check3+8u+edge} 0)
-rclr clr_drive clr 2k
+xl_clr clr_drive clr line c=80f
 
 * reads, the mantissa row and one flag row per check
 vrs rs_drive 0 pwl(0 0
@@ -114,13 +122,13 @@ vrs rs_drive 0 pwl(0 0
 + {check1+6u} 0 {check1+6u+edge} {vddh} {check1+7u} {vddh} {check1+7u+edge} 0
 + {check2+6u} 0 {check2+6u+edge} {vddh} {check2+7u} {vddh} {check2+7u+edge} 0
 + {check3+6u} 0 {check3+6u+edge} {vddh} {check3+7u} {vddh} {check3+7u+edge} 0)
-rrs rs_drive rs 2k
+xl_rs rs_drive rs line c=10f
 vld ld_drive 0 pwl(0 0
 + {transfer+6u} 0 {transfer+6u+edge} {vdd} {transfer+16u} {vdd} {transfer+16u+edge} 0
 + {check1+6u} 0 {check1+6u+edge} {vdd} {check1+7u} {vdd} {check1+7u+edge} 0
 + {check2+6u} 0 {check2+6u+edge} {vdd} {check2+7u} {vdd} {check2+7u+edge} 0
 + {check3+6u} 0 {check3+6u+edge} {vdd} {check3+7u} {vdd} {check3+7u+edge} 0)
-rld ld_drive ld 2k
+xl_ld ld_drive ld line c=10f
 
 * the default gmin of 1 pS would add about a picoampere per junction to the integrate state. trtol is
 * tightened because at the default the latch once flipped at a wake at the fast corner with no device

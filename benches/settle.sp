@@ -1,14 +1,22 @@
-column settling with the pixel tile, 14 more pixels, column_load and sample_hold
+column settling with the pixel tile, 14 more pixels, the replica, column_load, sample_hold and trim_dac
 
 .param edge=3n
 .param dark={0.74*vddh+0.26*vdd} bright={0.74*vddh}
+.include spice/replica.spice
 
-* supplies
+* supplies and references
 vvdd vdd 0 {vdd}
 vvddh vddh 0 {vddh}
 vvss vss 0 0
-vvrail vrail 0 {vdd}
+vref vref_src 0 {vdd/2}
+rref vref_src vref 10k
 ibias vddh ibias 0.25u
+
+* row and column drivers outside the slice
+.subckt line in out c=60f
+rdrive in out 2k
+cline out 0 {c}
+.ends line
 
 * pixels on col
 xdut pd0 pd1 pd2 pd3 col col_next grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs0 rs1 vdd vddh vrail vss pixel_tile
@@ -26,112 +34,103 @@ xp14 pd14 col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs12 v
 xp15 pd15 col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs13 vdd vddh vrail vss pixel
 xp16 pd16 col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs14 vdd vddh vrail vss pixel
 xp17 pd17 col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs15 vdd vddh vrail vss pixel
-ccol col vss 0.3p
 
-* replica line, idle
-xreplica pd_rep col_rep grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs_rep vdd vddh vrail vss pixel
-ccol_rep col_rep vss 0.1p
+* replica, idle with its force switch open
+xreplica pd_rep col_rep grst_rep_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs_rep frc vref vdd vddh vrail vss replica
 
 * neighbour column of the tile, loaded but not sampled
-ccol_next col_next vss 0.3p
 ibias_next vddh ibias_next 0.25u
 xload_next col_next col_next ld vss ibias_next nbias_next vdd vss column_load
+ccol_next col_next vss 50f $ as col
 
-* column blocks
+* column blocks, rail at code 16
 xload col col_rep ld ld_rep ibias nbias vdd vss column_load
 xsample col col_rep sel smp flag_en vout flag vdd vss sample_hold
-cvout vout vss 50f
-cflag flag vss 5f
+xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
+cvout vout vss 50f $ next stage
+cflag flag vss 5f $ a logic input and its wire
+
+* estimated wire loads, as in the column
+ccol col vss 50f
+ccolrep col_rep vss 10f
+crail vrail vss 50f
+crailn cmp_en_n vss 50f
 
 * stored mantissas
 .ic v(xdut.xp0.cs)={dark} v(xdut.xp1.cs)={bright} v(xdut.xp2.cs)={bright} v(xdut.xp3.cs)={dark}
 .ic v(xp4.cs)={bright} v(xp5.cs)={dark} v(xp6.cs)={bright} v(xp7.cs)={dark} v(xp8.cs)={bright} v(xp9.cs)={dark}
 .ic v(xp10.cs)={bright} v(xp11.cs)={dark} v(xp12.cs)={bright} v(xp13.cs)={dark} v(xp14.cs)={bright} v(xp15.cs)={dark}
-.ic v(xp16.cs)={bright} v(xp17.cs)={dark} v(xreplica.cs)={dark}
+.ic v(xp16.cs)={bright} v(xp17.cs)={dark} v(xreplica.xpixel.cs)={dark}
 
-* idle pixel controls
+* idle levels
+vlogic_high logic_high 0 {vdd}
+vlogic_low logic_low 0 0
+vline_high line_high 0 {vddh}
+xl_code4 logic_high code4 line c=10f
+xl_code3 logic_low code3 line c=10f
+xl_code2 logic_low code2 line c=10f
+xl_code1 logic_low code1 line c=10f
+xl_code0 logic_low code0 line c=10f
+xl_boost logic_low boost line c=10f
+xl_cmp_en logic_low cmp_en line c=80f
+xl_eval logic_low eval line c=80f
+xl_crst_n line_high crst_n line c=80f
+xl_sh_n line_high sh_n line c=80f
+xl_frc logic_low frc line c=10f
+xl_ld_rep logic_low ld_rep line c=10f
+xl_sel logic_low sel line c=10f
+xl_rs_rep logic_low rs_rep line c=10f
+xl_rs2 logic_low rs2 line c=10f
+xl_rs3 logic_low rs3 line c=10f
+xl_rs4 logic_low rs4 line c=10f
+xl_rs5 logic_low rs5 line c=10f
+xl_rs6 logic_low rs6 line c=10f
+xl_rs7 logic_low rs7 line c=10f
+xl_rs8 logic_low rs8 line c=10f
+xl_rs9 logic_low rs9 line c=10f
+xl_rs10 logic_low rs10 line c=10f
+xl_rs11 logic_low rs11 line c=10f
+xl_rs12 logic_low rs12 line c=10f
+xl_rs13 logic_low rs13 line c=10f
+xl_rs14 logic_low rs14 line c=10f
+xl_rs15 logic_low rs15 line c=10f
+
 * grst_n stays low so that every pd sits at vdd instead of floating
-vgrst_n grst_n_drive 0 0
-rgrst_n grst_n_drive grst_n 2k
-cgrst_n grst_n vss 100f
-vcrst_n crst_n_drive 0 {vddh}
-rcrst_n crst_n_drive crst_n 2k
-ccrst_n crst_n vss 100f
+xl_grst_n logic_low grst_n line c=80f
+xl_grst_rep_n logic_low grst_rep_n line c=10f
+
 * arm_n starts low so that every latch has one operating point, the reset state, instead of its metastable one
 varm_n arm_n_drive 0 pwl(0 0 0.5u 0 {0.5u+edge} {vdd})
-rarm_n arm_n_drive arm_n 2k
-carm_n arm_n vss 100f
-vcmp_en cmp_en_drive 0 0
-rcmp_en cmp_en_drive cmp_en 2k
-ccmp_en cmp_en vss 100f
-vcmp_en_n cmp_en_n_drive 0 {vdd}
-rcmp_en_n cmp_en_n_drive cmp_en_n 2k
-ccmp_en_n cmp_en_n vss 100f
-veval eval_drive 0 0
-reval eval_drive eval 2k
-ceval eval vss 100f
-vsh_n sh_n_drive 0 {vddh}
-rsh_n sh_n_drive sh_n 2k
-csh_n sh_n vss 100f
-vidle_rows idle_rows 0 0
-rrs2 idle_rows rs2 2k
-rrs3 idle_rows rs3 2k
-rrs4 idle_rows rs4 2k
-rrs5 idle_rows rs5 2k
-rrs6 idle_rows rs6 2k
-rrs7 idle_rows rs7 2k
-rrs8 idle_rows rs8 2k
-rrs9 idle_rows rs9 2k
-rrs10 idle_rows rs10 2k
-rrs11 idle_rows rs11 2k
-rrs12 idle_rows rs12 2k
-rrs13 idle_rows rs13 2k
-rrs14 idle_rows rs14 2k
-rrs15 idle_rows rs15 2k
-rrs_rep idle_rows rs_rep 2k
-vld_rep ld_rep_drive 0 0
-rld_rep ld_rep_drive ld_rep 2k
-cld_rep ld_rep vss 20f
-vsel sel_drive 0 0
-rsel sel_drive sel 2k
-csel sel vss 20f
+xl_arm_n arm_n_drive arm_n line c=80f
 
 * flag writes between reads
 * srst_n before reads 3 and 5 stores a kept flag everywhere, wr with clr before read 4 a reset flag
 vsrst_n srst_n_drive 0 pwl(0 {vddh} 125.5u {vddh} {125.5u+edge} 0 126.5u 0 {126.5u+edge} {vddh}
 + 209.5u {vddh} {209.5u+edge} 0 210.5u 0 {210.5u+edge} {vddh})
-rsrst_n srst_n_drive srst_n 2k
-csrst_n srst_n vss 100f
+xl_srst_n srst_n_drive srst_n line c=80f
 vwr wr_drive 0 pwl(0 0 167.5u 0 {167.5u+edge} {vddh} 168.5u {vddh} {168.5u+edge} 0)
-rwr wr_drive wr 2k
-cwr wr vss 100f
+xl_wr wr_drive wr line c=80f
 vclr clr_drive 0 pwl(0 0 167.5u 0 {167.5u+edge} {vdd} 168.5u {vdd} {168.5u+edge} 0)
-rclr clr_drive clr 2k
-cclr clr vss 100f
+xl_clr clr_drive clr line c=80f
 
 * reads of 40 us from 1, 43, 85, 127, 169 and 211 us
 * rows 0, 1, 0 hold dark, bright, dark, then rows 1, 0, 1 hold kept, reset, kept flags
 vrs0 rs0_drive 0 pwl(0 0 1u 0 {1u+edge} {vddh} 41u {vddh} {41u+edge} 0 85u 0 {85u+edge} {vddh} 125u {vddh} {125u+edge} 0
 + 169u 0 {169u+edge} {vddh} 209u {vddh} {209u+edge} 0)
-rrs0 rs0_drive rs0 2k
-crs0 rs0 vss 50f
+xl_rs0 rs0_drive rs0 line c=10f
 vrs1 rs1_drive 0 pwl(0 0 43u 0 {43u+edge} {vddh} 83u {vddh} {83u+edge} 0 127u 0 {127u+edge} {vddh} 167u {vddh} {167u+edge} 0
 + 211u 0 {211u+edge} {vddh} 251u {vddh} {251u+edge} 0)
-rrs1 rs1_drive rs1 2k
-crs1 rs1 vss 50f
+xl_rs1 rs1_drive rs1 line c=10f
 vld ld_drive 0 pwl(0 0 1u 0 {1u+edge} {vdd} 41u {vdd} {41u+edge} 0 43u 0 {43u+edge} {vdd} 83u {vdd} {83u+edge} 0
 + 85u 0 {85u+edge} {vdd} 125u {vdd} {125u+edge} 0 127u 0 {127u+edge} {vdd} 167u {vdd} {167u+edge} 0
 + 169u 0 {169u+edge} {vdd} 209u {vdd} {209u+edge} 0 211u 0 {211u+edge} {vdd} 251u {vdd} {251u+edge} 0)
-rld ld_drive ld 2k
-cld ld vss 20f
+xl_ld ld_drive ld line c=10f
 vsmp smp_drive 0 pwl(0 0 1u 0 {1u+edge} {vdd} 41u {vdd} {41u+edge} 0 43u 0 {43u+edge} {vdd} 83u {vdd} {83u+edge} 0
 + 85u 0 {85u+edge} {vdd} 125u {vdd} {125u+edge} 0 127u 0 {127u+edge} {vdd} 167u {vdd} {167u+edge} 0
 + 169u 0 {169u+edge} {vdd} 209u {vdd} {209u+edge} 0 211u 0 {211u+edge} {vdd} 251u {vdd} {251u+edge} 0)
-rsmp smp_drive smp 2k
-csmp smp vss 20f
+xl_smp smp_drive smp line c=10f
 vflag_en flag_en_drive 0 pwl(0 0 126.9u 0 {126.9u+edge} {vdd})
-rflag_en flag_en_drive flag_en 2k
-cflag_en flag_en vss 20f
+xl_flag_en flag_en_drive flag_en line c=10f
 
 .option method=gear reltol=1e-4
 

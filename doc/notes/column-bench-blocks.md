@@ -24,4 +24,6 @@ load leg's current during the rows and the pixels' own leakage of a few picoampe
 | settle, slow | error_mv | 0.081 | 0.0806 |
 | settle, tt | error_mv | 0.0878 | 0.0877 |
 | column_power, tt | column_uw | 9.197 | 9.177 |
-| column_blocks, tt | flag_ok | 1 | 1 |
+| column_blocks, tt, slow and fast | flag_ok | 1 | 1 |
+| column_blocks, tt | mantissa_error_mv | 0.0233 | 0.0014 |
+| column_blocks, tt | dark level on vout (V) | 0.750 | 0.725 |
