@@ -32,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save {saved}
-tran 10n {stop}u 0 100n
+tran 10n {stop}u 0 50n
 wrdata frame.txt {saved}
 .endc
 .end

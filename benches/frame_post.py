@@ -12,7 +12,8 @@ LINEARITY_PCT = 3.0
 LV_MARGIN_V = 0.1
 
 CONTROLS = ["v(vout)", "v(mvalid)", "v(row3)", "v(row2)", "v(row1)", "v(row0)", "v(exp1)", "v(exp0)",
-            "v(grst_n)", "v(crst_n)", "v(sh_n)", "v(vrail)", "v(flag)", "v(pd_rep)"]
+            "v(grst_n)", "v(crst_n)", "v(sh_n)", "v(vrail)", "v(flag)", "v(pd_rep)",
+            "v(xdut.xpix0.pdx)", "v(xdut.xpix7.pdx)", "v(xdut.xreplica.xpixel.pdx)", "v(xdut.xpix0.cmp_rail)"]
 PDS = [f"v(pd{p})" for p in range(PIXELS)]
 STORAGE = [f"v(xdut.xpix{p}.cs)" for p in range(PIXELS)]
 

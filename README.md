@@ -8,6 +8,13 @@ the trip point Vreset/2 resets and integrates again for the time that remains. T
 mantissa on the column output and the exponent in the logic, so that a pixel's value is Man × 2^EXP. At
 power-up a successive-approximation search trims the comparators' rail so that the replica trips at vdd/2.
 
+Each pixel compares its integrating node on the gate of a thick-oxide PMOS whose source and well the trimmed
+rail drives during a check, against a starved pull-down, so a check exchanges no charge with pd and the rail
+sets the trip with a sensitivity of one. A thin-oxide latch holds the decision and drives the conditional
+reset and the flag write. The replica decides the same way with its pd released from vref before the wake.
+No block is self-biased: the column load and the rail buffer mirror the 0.25 uA ibias that the bench
+supplies, so no start-up circuit is needed.
+
 ```
   pd[15:0] (photocurrents)                     vref
      |                                          |
@@ -69,9 +76,9 @@ Yosys, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, which the project needs for its sign-off. Only a run whose last line reads SIGNOFF PASS is
 signed off.
 
-Set up and run the main job (build the logic image and the sizing tables, then sign off):
+Set up and run the main job (build the logic image and the sizing tables, then sign off each configuration):
 
-    make all && signoff run signoff/column.toml
+    make all && signoff run signoff/column.toml && signoff run signoff/tile.toml
 
 Run the tests (measurement code, sizing, the d_cosim bridge order and the logic testbench):
 
@@ -88,6 +95,6 @@ most of it the frame bench at about 20 minutes a corner.
 | rtl | column_control with the trim search and the frame sequencer |
 | benches | ngspice decks for each group of rows, and the scripts that measure their waveforms |
 | sizing | gm/ID and delay sweeps and the script that sizes the blocks from them |
-| signoff | column.toml, the locked column.limits.toml and the pending list |
+| signoff | column.toml and tile.toml, the locked limits files they include, and the pending list |
 | tests | tests of the measurement and sizing code, the logic testbench, test cases |
 | doc | the design review, design notes |
