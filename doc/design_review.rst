@@ -157,8 +157,9 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - With pd floating in the replica, the force switch's turn-off kick (-7 to -10 mV) moves every array
        pixel's trip after trim.
      - The switch's gate falls through an rhigh and a cap_cmim inside the replica (about 0.1 us), so only its
-       overlap kicks pd (-4.5 to -4.7 mV).
-     - trim (trip measured on the floating replica)
+       overlap kicks pd (-4.5 to -4.7 mV). Once the switch is off, a PMOS overlap lifts pd by about half a
+       code step (net +4.0 to +6.0 mV), which centres the search's one-sided quantisation on the target.
+     - trim (trip measured on the floating replica, every corner and both crossed supplies)
    * - D10
      - serious, found in design
      - With the slowed force gate, frc released at the wake left the switch on for 60 ns into it, where it
