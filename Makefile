@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff
+.PHONY: all rtl sizing test test-python test-rtl signoff plots
 
 all: rtl sizing
 
@@ -42,4 +42,10 @@ test-python: sizing rtl
 test: test-python test-rtl
 
 signoff: all
-	signoff run signoff/column.toml
+	signoff run signoff/column.toml && signoff run signoff/tile.toml
+
+# frame plots of doc/, from a frame bench run (outside CI)
+FRAME ?= build/signoff/column/spec/frame
+plots:
+	python3 -m pip install -q matplotlib
+	python3 doc/plots.py $(FRAME)
