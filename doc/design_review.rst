@@ -188,7 +188,7 @@ the architecture, so they are reviewed in the same way. A run named here is a be
      - check_lift (rows check_lift and check_lift_pixels), check_edge
    * - R3.3
      - serious
-     - lv nodes of the pixel, the DAC tree and the rail follower left vss to vdd by up to 0.67 V.
+     - lv nodes of the pixel, the DAC tree and the rail follower left vss to vdd at every check and corner: pdx reached 1.57 V at the wake, out2 1.87 V at fast, h2 -1.86 V, and the DAC tree's select node 1.39 V at fast under the boost edge.
      - The comparator's input and sense devices are hv and pdx drives hv gates only. The rail follower is an hv
        PMOS with its well at vddh, and its string sits below vdd. out1 is loaded (D11).
      - frame (row lv_stress, every lv node of the pixels, replica and trim_dac), dac (lv_max_v, lv_min_v)
@@ -206,9 +206,10 @@ the architecture, so they are reviewed in the same way. A run named here is a be
    * - R3.6
      - serious
      - Benches easier than their rows.
-     - trim counts cycles from reset release and measures the trip on the floating replica; trip_match lets
-       pd float in pixel and replica; the block benches are being moved to the real blocks and loads (see the
-       pending list for what is open).
+     - trim counts cycles from reset release and measures the trip on the floating replica. trip_match lets
+       pd float in pixel and replica and bisects on the level it sets. settle, column_power, column_blocks,
+       droop and pixel_power use the real blocks at their real loads and reach converged operating points,
+       droop holds the brightest and the dark level, and leakage prints magnitudes.
      - the rows themselves
    * - R3.7
      - moderate

@@ -29,7 +29,7 @@ xsenselim senseh vss vdd vdd sg13_hv_pmos w=0.3u l=4u $ always on, limits the cr
 xsensen out1 pdx vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum hv, out1 falls once pdx passes its threshold
 * pdx swings the whole rail within a few ns at the wake and at sleep, and the sense pair's overlap would
 * throw out1 0.25 V past its supply without a load of its own
-xout1c vss out1 vss vss sg13_hv_nmos w=1u l=2u $ about 9 fF of thick-oxide gate, holds the kick under 30 mV and leaks nothing
+xout1c vss out1 vss vss sg13_hv_nmos w=1u l=2u $ about 9 fF of thick-oxide gate, holds out1 within 40 mV of its supply in the frame and leaks nothing
 
 * decision latch, q high calls for reset
 xlatp1 q qb vdd vdd sg13_lv_pmos w=0.15u l=1u $ weak keeper so that the clear stack wins
@@ -43,7 +43,7 @@ xabove q out1 clrm vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, opened only ab
 xclrall q clr clrm vss sg13_lv_nmos w=0.3u l=0.13u $ same as the clear stack's upper device
 xeval clrm eval vss vss sg13_lv_nmos w=0.3u l=0.13u $ clear stack, overpowers the 0.15/1 keeper
 * clrm floats between evals, and the channels that clr and eval open on it lifted it 80 mV past vdd
-xclrmc vss clrm vss vss sg13_hv_nmos w=1u l=1u $ about 4.5 fF of thick-oxide gate holds those kicks to about 15 mV
+xclrmc vss clrm vss vss sg13_hv_nmos w=1u l=1u $ about 4.5 fF of thick-oxide gate holds clrm within 36 mV of its supply in the frame
 
 * storage
 xcs cs vss cap_cmim w=7.47u l=7.47u $ 85 fF sets the transfer gain near 0.26

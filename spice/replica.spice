@@ -17,5 +17,5 @@ xforce pd frc_slow vref vss sg13_hv_nmos w=0.3u l=0.45u $ hv because the transfe
 * on the target.
 xkickp release frc_slow vddh vddh sg13_hv_pmos w=0.3u l=4u $ weak pull-up, so release rises only once frc_slow is below about 0.4 V and the switch is off
 xkickn release frc_slow vss vss sg13_hv_nmos w=0.3u l=0.45u $ minimum
-xkick pd release pd vddh sg13_hv_pmos w=0.5u l=0.45u $ off in both states, its two overlaps give +9.6 mV, net +4.1 to +6.0 mV with the switch's
+xkick pd release pd vddh sg13_hv_pmos w=0.5u l=0.45u $ off in both states, its two overlaps give +9.6 mV, net +4.0 to +6.0 mV with the switch's
 .ends replica

@@ -10,11 +10,11 @@ old gate node cmp_rail, driven to the trimmed rail only while the check runs and
 reset. A starved hv NMOS (0.3/40, about 0.1 uA at tt) pulls pdx down, so pdx rises towards the rail only
 where pd lies below rail minus xin's source-gate voltage at that current. The rail therefore still sets the
 trip with a sensitivity of one, and pdx drives hv gates only. No charge passes through a gate, so whatever
-the check moves onto pd returns when cmp_rail and pdx return to ground: one-check runs at tt, slow and fast
-(code 16, pixels 40 to 120 mV above the trip) kept 1.4 to 1.8 mV.
+the check moves onto pd returns when cmp_rail and pdx return to ground: the check_lift bench of the
+clean-clone sign-off run (pixels 5 to 60 mV above the target trip, after the search) keeps 1.80 to 1.99 mV.
 
-While cmp_rail is at the rail, xin's well couples to pd through the gate, and a floating pd rises by 52 to
-61 mV for the length of the check. The replica decides with a floating pd for this reason, so the trim
+While cmp_rail is at the rail, xin's well couples to pd through the gate, and a floating pd rises by about 60
+to 80 mV for the length of the check (one-check runs at code 16, tt, slow and fast). The replica decides with a floating pd for this reason, so the trim
 cancels the lift. A larger input (2/1, 133 mV) lifted pd so far that no code near the middle placed the trip
 at vdd/2. A dummy input on cmp_en_n cancelled the lift during the check but left 10 to 17 mV on pd after it,
 because the rail moves when the boost ends, and was dropped. A well tied to vdd or vddh in place of
