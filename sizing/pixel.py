@@ -20,6 +20,8 @@ INPUT_SIGMA = 5.3e-3
 # (one-check runs at tt, slow and fast)
 INPUT_RATIO = 2.0
 FOOTER_LENGTH = 40.0
+# the footer is drawn as a stack of four equal stages, each under the 16 um pitch
+FOOTER_STAGES = 4
 
 
 def grid(value):
@@ -36,6 +38,6 @@ def sizes(tables):
         "xsf": {"w": follower, "l": FOLLOWER_LENGTH},
         "xrs": {"w": grid(tables.width_for("hv_nmos", HV_LENGTH, SELECT_GM_ID, LEG_PEAK)), "l": HV_LENGTH},
         "xin": {"w": grid((input_area * INPUT_RATIO) ** 0.5), "l": grid((input_area / INPUT_RATIO) ** 0.5)},
-        "xfoot": {"w": minimal["wn"], "l": FOOTER_LENGTH},
+        **{f"xfoot{k}": {"w": minimal["wn"], "l": FOOTER_LENGTH / FOOTER_STAGES} for k in range(1, FOOTER_STAGES + 1)},
         "xsensen": {"w": minimal["wn"], "l": minimal["l"]},
     }

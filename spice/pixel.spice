@@ -19,7 +19,10 @@ xrailg cmp_rail qb railm vddh sg13_hv_pmos w=0.3u l=0.45u $ in series, off once 
 xrailn cmp_rail cmp_en_n vss vss sg13_hv_nmos w=0.3u l=0.45u $ grounds the input's source and well between checks
 xrailq cmp_rail qb vss vss sg13_hv_nmos w=0.3u l=0.45u $ grounds them in an exempt pixel
 xin pdx pd cmp_rail cmp_rail sg13_hv_pmos w=1.2u l=0.6u $ 0.72 um2 keeps its vt spread near 5 mV, w/l 2 puts the trip at vdd/2 within 3 codes of the middle
-xfoot pdx vdd vss vss sg13_hv_nmos w=0.3u l=40u $ starved pull-down, about 0.1 uA at tt, the current the input must beat
+xfoot1 pdx vdd foot1 vss sg13_hv_nmos w=0.3u l=10u $ starved pull-down of about 0.1 uA at tt, the current the input must beat: four 10 um stages in series act as one 40 um channel and fold into the 16 um pitch
+xfoot2 foot1 vdd foot2 vss sg13_hv_nmos w=0.3u l=10u $ second of the four footer stages
+xfoot3 foot2 vdd foot3 vss sg13_hv_nmos w=0.3u l=10u $ third of the four footer stages
+xfoot4 foot3 vdd vss vss sg13_hv_nmos w=0.3u l=10u $ last of the four footer stages
 cpdx pdx vss 1f $ estimated wire on pdx
 
 * decision
