@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff plots
+.PHONY: all rtl sizing test test-python test-rtl signoff plots crossings
 
 all: rtl sizing
 
@@ -49,3 +49,16 @@ FRAME ?= build/signoff/column/spec/frame
 plots:
 	python3 -m pip install -q matplotlib
 	python3 doc/plots.py $(FRAME)
+
+# block benches, trim and frame at the crossing corners (outside CI, about an hour on 8 cores)
+CROSSINGS := sf,fs,slow_cold_high,fast_hot_low,vdd_high_vddh_low,vdd_low_vddh_high,ss_bcs,ff_wcs
+CROSSING_BENCHES ?= dac column_blocks readout droop settle check_edge check_lift trim
+JOBS ?= 8
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim crossings/column.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1; \
+	blocks=$$?; \
+	signoff sim crossings/column.toml frame --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/frame > build/crossings/frame.log 2>&1; \
+	frame=$$?; \
+	grep -h "^row\|^Not" build/crossings/blocks.log build/crossings/frame.log; \
+	test $$blocks -eq 0 -a $$frame -eq 0
