@@ -8,7 +8,6 @@ xgrst pd grst_n vdd vddh sg13_hv_pmos w=0.3u l=0.45u $ resets 30 fF in well unde
 * crst switches at the supply end, so its edges kick rmid and never the pd of a pixel whose latch is clear
 xcrst rmid crst_n vdd vddh sg13_hv_pmos w=0.3u l=0.45u $ same as global reset, series with the latch branch
 xlrst pd qb rmid vddh sg13_hv_pmos w=0.3u l=0.45u $ opened by the latch, minimum width for little coupling into pd
-cpdw pd vss 1f $ estimated wire on pd
 
 * comparator
 * pd only ever sees a thick-oxide gate, so the check takes no charge from it and a pixel that is not
@@ -23,7 +22,6 @@ xfoot1 pdx vdd foot1 vss sg13_hv_nmos w=0.3u l=10u $ starved pull-down of about 
 xfoot2 foot1 vdd foot2 vss sg13_hv_nmos w=0.3u l=10u $ second of the four footer stages
 xfoot3 foot2 vdd foot3 vss sg13_hv_nmos w=0.3u l=10u $ third of the four footer stages
 xfoot4 foot3 vdd vss vss sg13_hv_nmos w=0.3u l=10u $ last of the four footer stages
-cpdx pdx vss 1f $ estimated wire on pdx
 
 * decision
 * pdx follows the rail when pd is below the trip, so it drives thick-oxide gates only
@@ -50,7 +48,6 @@ xclrmc vss clrm vss vss sg13_hv_nmos w=1u l=1u $ about 4.5 fF of thick-oxide gat
 
 * storage
 xcs cs vss cap_cmim w=7.47u l=7.47u $ 85 fF sets the transfer gain near 0.26
-ccsw cs vss 1f $ estimated wire on cs
 xsrst1 sm srst_n vddh vddh sg13_hv_pmos w=0.3u l=1u $ stacked pair, always at vgs = 0 when off
 xsrst2 cs srst_n sm vddh sg13_hv_pmos w=0.3u l=1u $ long so that the stack leaks under 0.1 pA at mantissa levels
 xshut cs sh_n pd vddh sg13_hv_pmos w=0.3u l=2u $ pmos passes pd from 0 V to vdd without a threshold loss, long because cs waits above vddh during flag reads
