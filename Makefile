@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff plots
+.PHONY: all rtl sizing test test-python test-rtl signoff plots layout layout-plot
 
 all: rtl sizing
 
@@ -41,7 +41,7 @@ test-python: sizing rtl
 
 test: test-python test-rtl
 
-signoff: all
+signoff: all layout
 	signoff run signoff/column.toml && signoff run signoff/tile.toml
 
 # frame plots of doc/, from a frame bench run (outside CI)
@@ -49,3 +49,12 @@ FRAME ?= build/signoff/column/spec/frame
 plots:
 	python3 -m pip install -q matplotlib
 	python3 doc/plots.py $(FRAME)
+
+# pixel and two by two tile
+layout:
+	python3 -m pip install -q gdstk
+	python3 layout/pixel_tile.py build/layout
+
+# picture of the tile in doc/
+layout-plot: layout
+	python3 layout/plot_tile.py build/layout/pixel_tile.gds doc/pixel_tile.png
