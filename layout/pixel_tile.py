@@ -11,6 +11,9 @@ LAYERS = {
 }
 METAL_NAMES = ["m1", "m2", "m3", "m4", "m5"]
 PITCH = 16.0
+PORTS = "pd col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs vdd vddh vrail vss".split()
+TILE_NAMES = [{"pd": "pd0", "col": "col0", "rs": "rs0"}, {"pd": "pd1", "col": "col1", "rs": "rs0"},
+              {"pd": "pd2", "col": "col0", "rs": "rs1"}, {"pd": "pd3", "col": "col1", "rs": "rs1"}]
 GRID = 0.005
 
 
@@ -240,7 +243,7 @@ def pixel():
 
     # thick nmos of the sense and storage
     d.box("tgo", 8.9, 0.9, 12.6, 7.6)
-    d.box("tgo", 8.9, 0.9, 15.8, 4.1)
+    d.box("tgo", 8.9, 0.9, PITCH, 4.1)
     Strip("sensen", 0.3, [("d", "out1"), ("g", 0.45, "pdx", "+"), ("d", "vss")]).draw(d, 9.3, 6.9)
     Strip("out1c", 1.0, [("d", "vss"), ("g", 2.0, "out1", "+"), ("d", "vss")]).draw(d, 9.3, 5.1)
     Strip("clrmc", 1.0, [("d", "vss"), ("g", 1.0, "clrm", "+"), ("d", "vss")]).draw(d, 9.3, 3.3)
@@ -254,16 +257,36 @@ def pixel():
     d.box("activ", 0.25, 0.25, 0.55, 15.0)
     d.box("psd", 0.22, 0.22, 15.78, 0.58)
     d.box("psd", 0.22, 0.22, 0.58, 15.03)
+
+    # cmp_en reaches no device, so it is a bare line across the pixel
+    d.box("m3", 4.1, 0.0, 4.3, PITCH)
+    d.terminals["cmp_en"] = [("line", "m3", (4.2, 8.0))]
+
+    # port labels, on the first drawn terminal of each port net until the wiring is in
+    for port in PORTS:
+        _, kind, (x, y) = d.terminals[port][0]
+        d.label("m3" if kind == "m3" else "m1", port, x, y)
     return d
 
 
-def tile(pixel_cell):
+def tile(drawn):
     # neighbours are mirrored about the shared edges at x = 16 and y = 16, so wells and rails abut
     cell = gdstk.Cell("pixel_tile")
-    cell.add(gdstk.Reference(pixel_cell, (0, 0)))
-    cell.add(gdstk.Reference(pixel_cell, (2 * PITCH, 0), rotation=3.141592653589793, x_reflection=True))
-    cell.add(gdstk.Reference(pixel_cell, (0, 2 * PITCH), x_reflection=True))
-    cell.add(gdstk.Reference(pixel_cell, (2 * PITCH, 2 * PITCH), rotation=3.141592653589793))
+    places = [((0, 0), 0, False, lambda x, y: (x, y)),
+              ((2 * PITCH, 0), 3.141592653589793, True, lambda x, y: (2 * PITCH - x, y)),
+              ((0, 2 * PITCH), 0, True, lambda x, y: (x, 2 * PITCH - y)),
+              ((2 * PITCH, 2 * PITCH), 3.141592653589793, False, lambda x, y: (2 * PITCH - x, 2 * PITCH - y))]
+    labelled = set()
+    for names, (origin, rotation, reflect, move) in zip(TILE_NAMES, places):
+        cell.add(gdstk.Reference(drawn.cell, origin, rotation=rotation, x_reflection=reflect))
+        for label in drawn.cell.labels:
+            name = names.get(label.text, label.text)
+            if name in labelled:
+                continue
+            labelled.add(name)
+            x, y = move(*label.origin)
+            cell.add(gdstk.Label(name, (snap(x), snap(y)), layer=label.layer, texttype=label.texttype))
+            cell.add(gdstk.rectangle((snap(x) - 0.05, snap(y) - 0.05), (snap(x) + 0.05, snap(y) + 0.05), layer=label.layer, datatype=2))
     return cell
 
 
@@ -275,7 +298,7 @@ def main(folder):
     library.add(drawn.cell)
     library.write_gds(folder / "pixel.gds")
     library = gdstk.Library("molsnap", unit=1e-6, precision=1e-9)
-    library.add(tile(drawn.cell), drawn.cell)
+    library.add(tile(drawn), drawn.cell)
     library.write_gds(folder / "pixel_tile.gds")
     return drawn
 
