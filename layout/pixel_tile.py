@@ -46,15 +46,27 @@ class Drawing:
         cut = {1: "via1", 2: "via2", 3: "via3", 4: "via4"}[level]
         self.around(cut, x, y, 0.095, 0.095)
         for metal, along, side in ((METAL_NAMES[level - 1], lower, 0.105 if level == 1 else 0.1), (METAL_NAMES[level], upper, 0.1)):
-            if along == "y":
-                self.around(metal, x, y, side, 0.145)
-            else:
-                self.around(metal, x, y, 0.145, side)
+            self.pad(metal, x, y, along, side, 0.145)
 
-    def stack(self, x, y, top, bottom=1, along="y"):
-        # metal index top is reached from metal index bottom; m4 pads lie along x to sit on the m4 lines
+    def pad(self, metal, x, y, along, side, end):
+        if along == "y":
+            self.around(metal, x, y, side, end)
+        elif along == "x":
+            self.around(metal, x, y, end, side)
+
+    def stack(self, x, y, top, bottom=1, along="y", ends=None):
+        """Vias from metal index bottom up to metal index top, with pads long enough for the area rules in between."""
+        ends = ends or {}
         for level in range(bottom, top):
-            self.via(level, x, y, along, "x" if level == 3 else along)
+            self.via(level, x, y, None, None)
+        for index in range(bottom, top + 1):
+            metal = METAL_NAMES[index - 1]
+            direction = ends.get(metal, along)
+            if index in (bottom, top):
+                end = 0.215 if metal == "m1" else 0.145
+            else:
+                end = 0.36
+            self.pad(metal, x, y, direction, 0.105 if metal == "m1" else 0.1, end)
 
     def label(self, metal, text, x, y):
         number, _ = LAYERS[metal]
@@ -139,11 +151,11 @@ class Strip:
                 drawing.box("m1", xa, ya, xb, yb)
                 drawing.terminals.setdefault(item[1], []).append((self.name, "d", at(cu, sum(centres) / len(centres))))
             elif item[0] == "g":
-                _, length, net, side = item
+                _, length, net, side, *shift = item
                 short = length < 0.3
                 reach = 0.30 if short else 0.22
                 low, high = bottom - 0.18, top + 0.18
-                gc = u + length / 2
+                gc = u + length / 2 + (shift[0] if shift else 0.0)
                 if side == "+":
                     cv = top + reach
                     high = cv + 0.15
@@ -185,10 +197,232 @@ def footer(drawing, x0, y0):
         left, right = (names[k], names[k + 1]) if k % 2 == 0 else (names[k + 1], names[k])
         strips.append(Strip(f"xfoot{k + 1}", 0.3, [("d", left), ("g", 10.0, "vdd", None), ("d", right)]).draw(drawing, x0, y))
     drawing.box("poly", x0 + 0.34, y0 - 0.18, x0 + 10.34, y0 + 3 * pitch + 0.3 + 0.52)
-    gate = (x0 + 5.34, y0 + 3 * pitch + 0.3 + 0.22)
+    gate = (x0 + 8.7, y0 + 3 * pitch + 0.3 + 0.22)
     contact(drawing, *gate, along="x")
     drawing.terminals.setdefault("vdd", []).append(("xfoot", "g", gate))
     return strips
+
+
+# full-height Metal3 (Metal5 where marked) and full-width Metal4 lines of the nets shared by every pixel
+COLUMNS = {"cmp_en": 0.30, "cmp_en_n": 0.71, "vrail": 1.12, "srst_n": 9.06, "vddh": 9.47, "sh_n": 11.645,
+           "grst_n": 13.285, "vdd": 13.70, "crst_n": 14.115, "arm_n": 14.53, "col": 15.35}
+COLUMNS_M5 = {"clr": 0.30, "wr": 0.71, "eval": 1.12}
+ROWS = {"rs": 0.9, "clr": 8.82, "wr": 9.23, "eval": 10.60, "srst_n": 11.01, "sh_n": 11.42, "grst_n": 11.83,
+        "crst_n": 12.24, "vddh": 12.65, "vdd": 13.06, "cmp_en": 13.47, "arm_n": 13.88, "cmp_en_n": 14.78, "vrail": 15.19}
+LABELS = {"pd": ("m3", 8.16, 10.0), "col": ("m3", 15.35, 5.0), "rs": ("m4", 3.0, 0.9), "vss": ("m1", 0.27, 8.0),
+          **{net: ("m3", x, 2.0) for net, x in COLUMNS.items() if net != "col"},
+          **{net: ("m5", x, 2.0) for net, x in COLUMNS_M5.items()}}
+
+
+def wiring(d):
+    wire = d.wire
+
+    # vss: substrate tie rails on the outer edges, the photodiode's anode and the device sources
+    d.box("m1", 0.0, 0.0, 0.55, PITCH)
+    d.box("m1", 0.0, 0.0, PITCH, 0.55)
+    for k in range(15):
+        d.around("cont", 0.4, 0.9 + k, 0.08, 0.08)
+        d.around("cont", 0.9 + k, 0.4, 0.08, 0.08)
+    d.box("m1", 1.37, 1.37, 1.53, 7.63)
+    d.box("m1", 1.37, 1.37, 7.63, 1.53)
+    for k in range(13):
+        d.around("cont", 1.45, 1.45 + 0.5 * k, 0.08, 0.08)
+        if k:
+            d.around("cont", 1.45 + 0.5 * k, 1.45, 0.08, 0.08)
+    for k in range(3):
+        wire("m1", [(0.3, 2.5 + 2 * k), (1.45, 2.5 + 2 * k)], 0.3)
+        wire("m1", [(2.5 + 2 * k, 0.3), (2.5 + 2 * k, 1.45)], 0.3)
+    d.terminals["vss"].append(("rail", "d", (0.27, 8.0)))
+    d.terminals["vss"].append(("anode", "d", (1.45, 4.0)))
+    wire("m1", [(0.3, 13.45), (1.35, 13.45)])
+    d.via(1, 3.01, 13.45, "y", "y")
+    d.via(1, 0.4, 13.2, "y", "y")
+    wire("m2", [(3.01, 13.45), (3.01, 13.2), (0.4, 13.2)])
+    wire("m1", [(5.15, 11.96), (5.15, 9.5), (0.3, 9.5)])
+    wire("m1", [(9.45, 3.8), (9.0, 3.8), (9.0, 0.3)])
+    wire("m1", [(9.45, 3.8), (9.45, 5.6)])
+    wire("m1", [(9.45, 3.5), (9.45, 3.15), (10.83, 3.15), (10.83, 3.5)])
+    wire("m1", [(11.83, 5.6), (11.83, 7.05), (11.78, 7.05)])
+    wire("m1", [(11.83, 6.0), (12.465, 6.0)])
+    d.stack(12.465, 6.0, 5)
+    wire("m1", [(13.76, 3.45), (13.76, 2.7), (15.6, 2.7), (15.6, 0.3)])
+    d.stack(15.76, 2.7, 5)
+    wire("m1", [(14.86, 6.2), (14.94, 6.2)])
+    d.stack(14.94, 6.2, 5)
+    for x, y in ((12.465, 6.0), (14.94, 6.2), (15.76, 2.7)):
+        wire("m5", [(x, y), (x, 7.2)])
+    wire("m1", [(11.775, 9.09), (11.0, 9.09), (11.0, 9.68), (10.45, 9.68)])
+    wire("m1", [(11.0, 9.68), (10.95, 10.15)])
+    d.stack(10.95, 10.15, 5, ends={"m4": "x"})
+
+    # supplies
+    wire("m1", [(7.29, 15.15), (7.86, 15.15)])
+    d.stack(7.29, 15.15, 3)
+    wire("m3", [(7.29, 15.15), (7.29, ROWS["vddh"])])
+    d.via(3, 7.29, ROWS["vddh"], "y", "x")
+    d.stack(9.47, 1.88, 3)
+    for y in (15.15, 13.98, 5.34):
+        d.stack(13.70, y, 3)
+    wire("m1", [(13.70, 5.34), (15.23, 5.34)])
+    d.via(1, 13.775, 9.09, "x", "x")
+    d.via(2, 13.70, 9.09, "x", "y")
+    d.via(1, 13.6, 7.46, "x", "x")
+    d.via(2, 13.70, 7.46, "x", "y")
+
+    # shared lines and their crossings
+    for net, x in COLUMNS.items():
+        wire("m3", [(x, 0.0), (x, PITCH)])
+    for net, x in COLUMNS_M5.items():
+        wire("m5", [(x, 0.0), (x, PITCH)])
+    for net, y in ROWS.items():
+        wire("m4", [(0.0, y), (PITCH, y)])
+        if net in COLUMNS and net != "rs":
+            d.via(3, COLUMNS[net], y, "y", "x")
+        if net in COLUMNS_M5:
+            d.via(4, COLUMNS_M5[net], y, "x", "y")
+
+    # row gates of the top strips
+    wire("m1", [(8.55, 14.78), (9.80, 14.78)])
+    for x in (9.06, 11.645, 13.285, 14.115):
+        d.stack(x, 14.78, 3)
+    d.stack(6.305, 14.78, 4, ends={"m4": "x"})
+    d.stack(6.72, ROWS["vrail"], 4, ends={"m4": "x"})
+    d.stack(1.765, 13.82, 2)
+    wire("m2", [(1.765, 13.82), (COLUMNS["cmp_en_n"], 13.82)])
+    d.via(2, COLUMNS["cmp_en_n"], 13.82, "x", "y")
+
+    # arm, clear, write and evaluate
+    wire("m1", [(14.2, 7.205), (14.53, 7.205)])
+    d.stack(14.53, 7.205, 3)
+    d.stack(14.175, 3.82, 2)
+    wire("m2", [(14.175, 3.82), (15.76, 3.82)])
+    d.via(2, 15.76, 3.82, "x", "y")
+    wire("m3", [(15.76, 3.82), (15.76, ROWS["clr"])])
+    d.via(3, 15.76, ROWS["clr"], "y", "x")
+    d.stack(9.88, 8.305, 3)
+    wire("m1", [(10.0, 8.305), (9.88, 8.305)])
+    wire("m3", [(9.88, 8.305), (9.88, ROWS["clr"])])
+    d.via(3, 9.88, ROWS["clr"], "y", "x")
+    d.stack(12.055, 3.82, 3, ends={"m1": "x"})
+    wire("m3", [(12.055, 3.82), (12.055, ROWS["wr"])])
+    d.via(3, 12.055, ROWS["wr"], "y", "x")
+    wire("m1", [(10.0, 9.425), (9.88, 9.425), (9.88, ROWS["eval"])])
+    d.stack(9.88, ROWS["eval"], 4, ends={"m2": "x", "m4": "x"})
+
+    # select and column
+    wire("m1", [(10.83, 1.35), (11.75, 1.35)])
+    d.via(1, 11.38, 1.765, "y", "y")
+    wire("m2", [(11.38, 1.765), (11.38, ROWS["rs"]), (11.0, ROWS["rs"])])
+    d.stack(11.0, ROWS["rs"], 4, bottom=2, ends={"m4": "x"})
+    d.stack(15.2, 2.18, 3)
+
+    # flag write node
+    wire("m1", [(12.93, 3.45), (12.93, 4.25), (14.59, 4.25), (14.59, 3.45)])
+
+    # storage node: follower gate, flag write and the reset strip, on Metal3
+    x = 10.40
+    wire("m1", [(10.14, 2.78), (x, 2.78)])
+    d.stack(x, 2.78, 3, ends={"m1": "x"})
+    wire("m3", [(x, 2.78), (x, 15.15)])
+    d.via(2, x, 3.45, "y", "y")
+    wire("m2", [(x, 3.45), (11.55, 3.45)])
+    d.via(1, 11.55, 3.45, "y", "y")
+    wire("m1", [(10.49, 15.15), (x, 15.15)])
+    d.stack(x, 15.15, 3)
+
+    # photodiode node
+    d.stack(8.16, 7.59, 3)
+    wire("m3", [(8.16, 7.59), (8.16, 14.29)])
+    d.via(3, 8.16, 14.29, "y", "x")
+    wire("m4", [(8.16, 14.29), (12.875, 14.29)])
+    d.via(3, 12.875, 14.29, "y", "x")
+    wire("m3", [(12.875, 14.29), (12.875, 15.15)])
+    d.stack(12.875, 15.15, 3)
+    wire("m1", [(12.87, 15.15), (12.87, 15.7), (15.23, 15.7), (15.23, 15.15)])
+    d.via(2, 8.16, 12.04, "x", "y")
+    wire("m2", [(8.16, 12.04), (2.67, 12.04)])
+    d.stack(2.67, 12.04, 2)
+
+    # comparator rail
+    wire("m1", [(1.67, 10.83), (2.18, 10.83), (2.18, 14.3), (5.19, 14.3), (5.19, 15.15)])
+
+    # comparator output pdx
+    wire("m1", [(5.15, 13.61), (4.0, 13.61), (4.0, 11.22), (3.16, 11.22)])
+    d.stack(4.0, 11.22, 2)
+    wire("m2", [(4.0, 11.22), (4.0, 8.41)])
+    d.stack(4.0, 8.41, 4, bottom=2, ends={"m4": "x"})
+    wire("m4", [(4.0, 8.41), (14.94, 8.41)])
+    wire("m1", [(11.365, 7.42), (11.235, 7.75)])
+    d.stack(11.235, 7.75, 3)
+    wire("m3", [(11.235, 7.75), (11.235, 8.41)])
+    d.via(3, 11.235, 8.41, "y", "x")
+    wire("m1", [(14.86, 10.005), (14.86, 8.41), (14.94, 8.41)])
+    d.stack(14.94, 8.41, 4, ends={"m4": "x"})
+
+    # footer chain
+    for x, (y0, y1) in ((15.53, (13.61, 13.06)), (5.15, (13.06, 12.51)), (15.53, (12.51, 11.96))):
+        wire("m1", [(x, y0), (x, y1)])
+
+    # sense output out1
+    wire("m1", [(15.23, 10.42), (15.23, 11.1), (9.45, 11.1), (9.45, 6.7), (10.95, 6.7), (10.95, 7.05)])
+    wire("m1", [(10.0, 8.915), (9.45, 8.915)])
+    wire("m1", [(10.64, 6.32), (10.64, 6.7)])
+
+    # clear stack node clrm, on Metal2 around the latch's own node
+    for y in (8.05, 9.17):
+        d.via(1, 10.45, y, "y", "y")
+    wire("m2", [(10.45, 9.17), (10.45, 4.52), (10.14, 4.52)])
+    d.via(1, 10.14, 4.52, "x", "x")
+
+    # latch
+    wire("m1", [(10.45, 8.66), (11.405, 8.64)])
+    for x, y in ((11.405, 8.62), (14.145, 8.62), (11.405, 9.81), (14.145, 9.81), (11.775, 10.53), (13.775, 10.53),
+                 (12.77, 8.64), (12.77, 10.53), (12.4, 9.81)):
+        d.via(1, x, y, "x", "x")
+    wire("m2", [(11.405, 8.64), (14.145, 8.64)])
+    wire("m2", [(11.405, 9.81), (14.815, 9.81), (14.815, 14.78)])
+    d.via(1, 14.815, 14.78, "y", "y")
+    wire("m2", [(11.775, 10.53), (13.775, 10.53)])
+    wire("m1", [(12.77, 8.64), (12.77, 10.53)])
+    wire("m1", [(11.775, 8.15), (13.775, 8.15)])
+    wire("m1", [(12.4, 8.15), (12.4, 9.81)])
+
+    # q to the arm device and the flag gate
+    d.via(1, 13.345, 3.82, "y", "y")
+    wire("m2", [(13.345, 3.82), (13.1, 3.82), (13.1, 8.64)])
+    wire("m1", [(13.6, 6.95), (13.1, 6.95)])
+    d.via(1, 13.1, 6.95, "x", "y")
+
+    # qb to the rail strip and the rail pull-down
+    d.stack(12.875, 9.81, 4, bottom=2, ends={"m4": "x"})
+    wire("m4", [(12.875, 9.81), (12.875, 9.64), (2.595, 9.64)])
+    for x, y in ((2.595, 13.82), (5.605, 14.78)):
+        d.via(3, x, 9.64, "y", "x")
+        wire("m3", [(x, 9.64), (x, y)])
+        d.stack(x, y, 3, ends={"m2": "x"} if x < 3 else {})
+
+
+def storage(d):
+    # Cs as the kit's cap_cmim draws it: Vmim array 0.36 inside the MIM, TopMetal1 0.045 beyond it
+    low, size = 7.665, 7.47
+    d.box("mim", low, low, low + size, low + size)
+    d.box("tm1", low - 0.045, low - 0.045, low + size + 0.045, low + size + 0.045)
+    for i in range(6):
+        for j in range(6):
+            x, y = low + 0.375 + 1.26 * i, low + 0.375 + 1.26 * j
+            d.box("vmim", x, y, x + 0.42, y + 0.42)
+
+    # vss bottom plate, run to the shared edges
+    d.box("m5", low - 0.6, low - 0.6, PITCH, PITCH)
+    d.terminals["vss"].append(("plate", "m5", (15.5, 15.5)))
+
+    # cs: TopMetal1 tab down to a Metal5 island below the plate
+    x, y = 10.40, 6.4
+    d.stack(x, y, 5, bottom=3)
+    d.around("m5", x, y, 0.31, 0.31)
+    d.around("topvia1", x, y, 0.21, 0.21)
+    d.box("tm1", x - 0.82, y - 0.63, x + 0.82, low)
+    d.terminals["cs"].append(("plate", "tm1", (x, 9.0)))
 
 
 def pixel():
@@ -208,7 +442,7 @@ def pixel():
           pmos=True).draw(d, 5.04, 15.0)
     tie(d, 7.29, 15.15, "vddh", along="x")
     Strip("reset", 0.3, [("d", "vddh"), ("g", 1.0, "srst_n", "-"), ("u",), ("g", 1.0, "srst_n", "-"), ("d", "cs"),
-                         ("g", 2.0, "sh_n", "-"), ("d", "pd"), ("g", 0.45, "grst_n", "-"), ("d", "vdd"),
+                         ("g", 2.0, "sh_n", "-", -0.035), ("d", "pd"), ("g", 0.45, "grst_n", "-"), ("d", "vdd"),
                          ("g", 0.45, "crst_n", "-"), ("u",), ("g", 0.45, "qb", "-"), ("d", "pd")], pmos=True).draw(d, 7.71, 15.0)
 
     # footer
@@ -227,7 +461,7 @@ def pixel():
     d.box("nwell", 12.9, 4.57, PITCH, 11.19)
     d.box("tgo", 14.5, 4.1, PITCH, 11.47)
     d.box("psd", 13.0, 6.5, 14.7, 10.98)
-    Strip("sense", 0.3, [("d", "vdd"), ("g", 4.0, "vss", "-"), ("u",), ("g", 0.45, "pdx", "-"), ("d", "out1")],
+    Strip("sense", 0.3, [("d", "vdd"), ("g", 4.0, "vss", "-", -1.33), ("u",), ("g", 0.45, "pdx", "-"), ("d", "out1")],
           pmos=True).draw(d, 15.08, 5.19, vertical=True)
     Strip("latchp", 0.15, [("d", "qb"), ("g", 0.5, "q", "+"), ("d", "vdd"), ("g", 1.0, "qb", "+"), ("d", "q")],
           pmos=True, thick=False).draw(d, 13.7, 8.0, vertical=True)
@@ -237,17 +471,16 @@ def pixel():
     # latch nmos and clear stack
     Strip("latchn", 0.15, [("d", "qb"), ("g", 0.5, "q", "-"), ("d", "vss"), ("g", 1.0, "qb", "-"), ("d", "q")],
           thick=False).draw(d, 11.7, 8.0, vertical=True)
-    Strip("clear", 0.3, [("d", "q"), ("g", 0.13, "out1", "-"), ("d", "clrm"), ("g", 0.13, "clr", "-"), ("d", "q")],
-          thick=False).draw(d, 10.3, 8.0, vertical=True)
-    Strip("eval", 0.3, [("d", "clrm"), ("g", 0.13, "eval", "-"), ("d", "vss")], thick=False).draw(d, 10.3, 9.7, vertical=True)
+    Strip("clear", 0.3, [("d", "clrm"), ("g", 0.13, "clr", "-"), ("d", "q"), ("g", 0.13, "out1", "-"), ("d", "clrm"),
+                         ("g", 0.13, "eval", "-"), ("d", "vss")], thick=False).draw(d, 10.3, 7.9, vertical=True)
 
     # thick nmos of the sense and storage
     d.box("tgo", 8.9, 0.9, 12.6, 7.6)
     d.box("tgo", 8.9, 0.9, PITCH, 4.1)
-    Strip("sensen", 0.3, [("d", "out1"), ("g", 0.45, "pdx", "+"), ("d", "vss")]).draw(d, 9.3, 6.9)
+    Strip("sensen", 0.3, [("d", "out1"), ("g", 0.45, "pdx", "+"), ("d", "vss")]).draw(d, 10.8, 6.9)
     Strip("out1c", 1.0, [("d", "vss"), ("g", 2.0, "out1", "+"), ("d", "vss")]).draw(d, 9.3, 5.1)
     Strip("clrmc", 1.0, [("d", "vss"), ("g", 1.0, "clrm", "+"), ("d", "vss")]).draw(d, 9.3, 3.3)
-    Strip("flag", 0.3, [("d", "cs"), ("g", 1.0, "wr", "+"), ("d", "fw"), ("g", 0.45, "q", "+"), ("d", "vss"),
+    Strip("flag", 0.3, [("d", "cs"), ("g", 1.0, "wr", "+", -0.185), ("d", "fw"), ("g", 0.45, "q", "+"), ("d", "vss"),
                         ("g", 0.45, "clr", "+"), ("d", "fw")]).draw(d, 11.4, 3.3)
     Strip("follower", 1.36, [("d", "vddh"), ("g", 1.0, "cs", "+"), ("d", "sf")]).draw(d, 9.3, 1.2)
     Strip("select", 3.71, [("d", "sf"), ("g", 0.45, "rs", "-"), ("d", "col")]).draw(d, 11.6, 1.2, vertical=True)
@@ -258,14 +491,10 @@ def pixel():
     d.box("psd", 0.22, 0.22, 15.78, 0.58)
     d.box("psd", 0.22, 0.22, 0.58, 15.03)
 
-    # cmp_en reaches no device, so it is a bare line across the pixel
-    d.box("m3", 4.1, 0.0, 4.3, PITCH)
-    d.terminals["cmp_en"] = [("line", "m3", (4.2, 8.0))]
-
-    # port labels, on the first drawn terminal of each port net until the wiring is in
-    for port in PORTS:
-        _, kind, (x, y) = d.terminals[port][0]
-        d.label("m3" if kind == "m3" else "m1", port, x, y)
+    wiring(d)
+    storage(d)
+    for port, (metal, x, y) in LABELS.items():
+        d.label(metal, port, x, y)
     return d
 
 
