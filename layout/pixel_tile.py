@@ -277,11 +277,11 @@ def wiring(d):
 
     # shared lines and their crossings
     for net, x in COLUMNS.items():
-        wire("m3", [(x, 0.0), (x, PITCH)])
+        d.box("m3", x - 0.1, 0.0, x + 0.1, PITCH)
     for net, x in COLUMNS_M5.items():
-        wire("m5", [(x, 0.0), (x, PITCH)])
+        d.box("m5", x - 0.1, 0.0, x + 0.1, PITCH)
     for net, y in ROWS.items():
-        wire("m4", [(0.0, y), (PITCH, y)])
+        d.box("m4", 0.0, y - 0.1, PITCH, y + 0.1)
         if net in COLUMNS and net != "rs":
             d.via(3, COLUMNS[net], y, "y", "x")
         if net in COLUMNS_M5:
