@@ -203,7 +203,7 @@ def footer(drawing, x0, y0):
     return strips
 
 
-# full-height Metal3 (Metal5 where marked) and full-width Metal4 lines of the nets shared by every pixel
+# full-height Metal3 and Metal5 lines and full-width Metal4 lines of the nets that every pixel shares
 COLUMNS = {"cmp_en": 0.30, "cmp_en_n": 0.71, "vrail": 1.12, "srst_n": 9.06, "vddh": 9.47, "sh_n": 11.645,
            "grst_n": 13.285, "vdd": 13.70, "crst_n": 14.115, "arm_n": 14.53, "col": 15.35}
 COLUMNS_M5 = {"clr": 0.30, "wr": 0.71, "eval": 1.12}
