@@ -11,9 +11,9 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff plots crossings
+.PHONY: all rtl sizing test test-python test-rtl signoff plots crossings layout layout-plot
 
-all: rtl sizing
+all: rtl sizing layout
 
 # bench and real timing images
 rtl: build/rtl/column_control build/rtl/column_control_real
@@ -62,3 +62,12 @@ crossings: all
 	frame=$$?; \
 	grep -h "^row\|^Not" build/crossings/blocks.log build/crossings/frame.log; \
 	test $$blocks -eq 0 -a $$frame -eq 0
+
+# pixel and two by two tile
+layout:
+	python3 -m pip install -q gdstk
+	python3 layout/pixel_tile.py build/layout
+
+# picture of the tile in doc/
+layout-plot: layout
+	python3 layout/plot_tile.py build/layout/pixel_tile.gds doc/pixel_tile.png
