@@ -1,6 +1,6 @@
 * gmin is lowered to 1e-18 S so that the solver's own conductance adds no leakage to cs
 .option method=gear reltol=1e-4 gmin=1e-18
-.param light={0.95n*vdd}
+.param light={1.1n*vdd}
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -8,7 +8,7 @@ vss vss 0 0
 iibias vddh ibias 0.25u
 
 * light on the bright pixels
-* the current scales with vdd so that pd ends the 32 us exposure near 0.1 vdd at every corner, as the brightest unsaturated pixel does
+* the current scales with vdd so that the extracted pixel's pd ends the 32 us exposure near 0.1 vdd at every corner, as the brightest unsaturated pixel does
 ipd1 pd1 0 {light}
 ipd2 pd2 0 {light}
 
