@@ -15,6 +15,8 @@ PORTS = "pd col grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr clr rs v
 TILE_NAMES = [{"pd": "pd0", "col": "col0", "rs": "rs0"}, {"pd": "pd1", "col": "col1", "rs": "rs0"},
               {"pd": "pd2", "col": "col0", "rs": "rs1"}, {"pd": "pd3", "col": "col1", "rs": "rs1"}]
 GRID = 0.005
+PDX_TRACK = 8.0
+SHIELD_TRACK = 8.41
 
 
 def snap(value):
@@ -337,14 +339,15 @@ def wiring(d):
     d.stack(x, 15.15, 3)
 
     # photodiode node
+    # pd only crosses the rows and reaches the reset strip over its far side on Metal1, because a Metal4
+    # run beside arm_n and cmp_en_n put 2 fF of switching lines on it
     d.stack(8.16, 7.59, 3)
-    wire("m3", [(8.16, 7.59), (8.16, 14.29)])
-    d.via(3, 8.16, 14.29, "y", "x")
-    wire("m4", [(8.16, 14.29), (12.875, 14.29)])
-    d.via(3, 12.875, 14.29, "y", "x")
-    wire("m3", [(12.875, 14.29), (12.875, 15.15)])
-    d.stack(12.875, 15.15, 3)
-    wire("m1", [(12.87, 15.15), (12.87, 15.7), (15.23, 15.7), (15.23, 15.15)])
+    wire("m3", [(8.16, 7.59), (8.16, 15.7)])
+    d.box("m3", 8.51, 7.4, 8.71, PITCH)
+    d.via(3, 8.61, SHIELD_TRACK, "y", "x")
+    d.stack(8.16, 15.7, 3, ends={"m1": "x", "m2": "x"})
+    wire("m1", [(8.16, 15.7), (15.23, 15.7), (15.23, 15.15)])
+    wire("m1", [(12.87, 15.15), (12.87, 15.7)])
     d.via(2, 8.16, 12.04, "x", "y")
     wire("m2", [(8.16, 12.04), (2.67, 12.04)])
     d.stack(2.67, 12.04, 2)
@@ -353,17 +356,25 @@ def wiring(d):
     wire("m1", [(1.67, 10.83), (2.18, 10.83), (2.18, 14.3), (5.19, 14.3), (5.19, 15.15)])
 
     # comparator output pdx
+    # pdx runs one track below the shared rows with a vss line between, because the clr row beside it
+    # coupled 2.7 fF into a node that only a 0.1 uA footer pulls down
+    y = PDX_TRACK
     wire("m1", [(5.15, 13.61), (4.0, 13.61), (4.0, 11.22), (3.16, 11.22)])
     d.stack(4.0, 11.22, 2)
-    wire("m2", [(4.0, 11.22), (4.0, 8.41)])
-    d.stack(4.0, 8.41, 4, bottom=2, ends={"m4": "x"})
-    wire("m4", [(4.0, 8.41), (14.94, 8.41)])
+    wire("m2", [(4.0, 11.22), (4.0, y)])
+    d.stack(4.0, y, 4, bottom=2, ends={"m4": "x"})
+    wire("m4", [(4.0, y), (14.94, y)])
     wire("m1", [(11.365, 7.42), (11.235, 7.75)])
     d.stack(11.235, 7.75, 3)
-    wire("m3", [(11.235, 7.75), (11.235, 8.41)])
-    d.via(3, 11.235, 8.41, "y", "x")
-    wire("m1", [(14.86, 10.005), (14.86, 8.41), (14.94, 8.41)])
-    d.stack(14.94, 8.41, 4, ends={"m4": "x"})
+    d.box("m3", 11.135, 7.43, 11.335, y + 0.15)
+    d.via(3, 11.235, y, "y", "x")
+    wire("m1", [(14.86, 10.005), (14.86, y), (14.94, y)])
+    d.stack(14.94, y, 4, ends={"m4": "x"})
+
+    # vss shield between pdx and the rows, tied to the plate
+    wire("m4", [(3.64, SHIELD_TRACK), (15.3, SHIELD_TRACK)])
+    for x in (7.6, 10.0, 12.6):
+        d.via(4, x, SHIELD_TRACK, "x", "y")
 
     # footer chain
     for x, (y0, y1) in ((15.53, (13.61, 13.06)), (5.15, (13.06, 12.51)), (15.53, (12.51, 11.96))):
@@ -410,12 +421,18 @@ def wiring(d):
     d.via(1, 13.1, 6.95, "x", "y")
 
     # qb to the rail strip and the rail pull-down
-    d.stack(12.875, 9.81, 4, bottom=2, ends={"m4": "x"})
-    wire("m4", [(12.875, 9.81), (12.875, 9.64), (2.595, 9.64)])
-    for x, y in ((2.595, 13.82), (5.605, 14.78)):
-        d.via(3, x, 9.64, "y", "x")
-        wire("m3", [(x, 9.64), (x, y)])
-        d.stack(x, y, 3, ends={"m2": "x"} if x < 3 else {})
+    # qb rises midway between sh_n and grst_n and crosses on Metal2 under the vdd row, because the wr row
+    # beside its old Metal4 run kicked this thin-oxide node past its supply
+    y = ROWS["vdd"]
+    d.via(2, 12.465, 9.81, "x", "y")
+    wire("m3", [(12.465, 9.81), (12.465, y)])
+    d.via(2, 12.465, y, "x", "y")
+    wire("m2", [(12.465, y), (5.605, y)])
+    d.via(2, 5.605, y, "x", "y")
+    wire("m3", [(2.595, y), (5.605, y)])
+    for x, top in ((2.595, 13.82), (5.605, 14.78)):
+        wire("m3", [(x, y), (x, top)])
+        d.stack(x, top, 3, ends={"m2": "x"} if x < 3 else {})
 
 
 def storage(d):
