@@ -338,6 +338,9 @@ def wiring(d):
     wire("m1", [(10.49, 15.15), (x, 15.15)])
     d.stack(x, 15.15, 3)
 
+    # vss shield between cs and the sh_n line, on the latch's vss stack
+    wire("m3", [(10.95, 8.6), (10.95, 15.4)])
+
     # photodiode node
     # pd only crosses the rows and reaches the reset strip over its far side on Metal1, because a Metal4
     # run beside arm_n and cmp_en_n put 2 fF of switching lines on it
@@ -426,6 +429,9 @@ def wiring(d):
     y = ROWS["vdd"]
     d.via(2, 12.465, 9.81, "x", "y")
     wire("m3", [(12.465, 9.81), (12.465, y)])
+    for x in (12.055, 12.875):
+        wire("m3", [(x, 9.7), (x, y)])
+        d.via(3, x, y, "y", "x")
     d.via(2, 12.465, y, "x", "y")
     wire("m2", [(12.465, y), (5.605, y)])
     d.via(2, 5.605, y, "x", "y")

@@ -13,3 +13,29 @@ Every net that the four pixels of the tile share has a full-height Metal3 line a
 | vss | Metal1 rails on the left and bottom edges, Metal5 plate | Metal1 rails |
 
 The lines are drawn as boxes that stop at the pixel edge. Drawn as wires they ran 0.1 um past it, which grew the pixel's extent to 16.2 um and its area figure to 262 um2. A pad next to the edge must also keep 0.105 um from it, because the mirrored neighbour puts its own pad at the same distance on the other side. The clr Via2 at x = 15.76 first had its Metal2 pad turned along x, which left 0.19 um to the neighbour's pad and failed M2.b only in the tile.
+
+## Coupling to the high-impedance nodes
+
+The Metal4 rows switch through the frame, and the first layout ran three sensitive nets along them at minimum space. The extraction (`python3 layout/couplings.py` on build/extracted/pixel.spice) found 2.5 fF from wr to qb, 2.7 fF from clr to pdx and 2.1 fF from arm_n and cmp_en_n to pd. A wr edge of 1.95 V would then lift the thin-oxide latch node about 0.5 V past its supply, and every check of cmp_en_n would move pd by several millivolts. These nets are now kept out of the row band:
+
+| Net | Route | Shield |
+|---|---|---|
+| pdx | Metal4 at y = 8.00, one track below the rows | vss Metal4 at y = 8.41, tied to the plate by three Via4 |
+| qb | Metal3 riser at x = 12.465, Metal2 and Metal3 at y = 13.06 under the vdd row | vdd Metal3 at x = 12.055 and 12.875 beside the riser |
+| pd | Metal3 at x = 8.16 up to y = 15.7, then Metal1 along the top edge to the reset strip | vss Metal3 at x = 8.61 against srst_n |
+| cs | Metal3 at x = 10.40, as before | vss Metal3 at x = 10.95 against sh_n, on the latch's vss stack |
+
+Couplings to signal nets in the extracted pixel (fF), before and after:
+
+| Pair | Before | After |
+|---|---|---|
+| qb to wr | 2.52 | 0.03 |
+| qb to eval | 0.73 | 0.05 |
+| pdx to clr | 2.69 | 0.03 |
+| pd to arm_n | 1.21 | 0.02 |
+| pd to cmp_en_n | 0.88 | 0.02 |
+| pd to srst_n | 0.47 | 0.19 |
+| pd to grst_n | 0.43 | 0.08 |
+| cs to sh_n | 0.53 | 0.30 |
+
+What remains on pd is mostly inside the devices that touch it: qb (0.26 fF) and cmp_rail (0.27 fF) come from the latch's reset device and the comparator input, whose gate and contacts sit 0.15 um apart. The rest of cs to sh_n is the shutter's own 2 um gate beside the cs contact, Of the other lines that switch while cs holds a value, clrm (0.20 fF) runs on Metal2 under the cs line from y = 4.5 to 9.1 um, and clr, eval and wr add 0.14, 0.13 and 0.08 fF. Note that pd's run along the top edge is kept on Metal1, because on Metal2 it passed closer to the full-height Metal3 lines and raised pd to qb and cs.
