@@ -30,9 +30,10 @@ wrdata search.txt v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(co
 .end
 """
 
-# one search step driven by the bench, replica and rail alone, as the logic drives it: force in the
-# cycle before the step, arm and storage reset with pd floating, then wake and evaluate. The trip is
-# the level that pd holds just before the wake.
+# one search step driven by the bench, replica and rail alone, as the logic drives it: force and arm
+# in a cycle before the step, storage reset with pd floating, then wake and evaluate. The trip is
+# the level that pd holds after the release and before the storage reset, the replica's counterpart of
+# an array pixel's integrated level, because the storage reset's kick on pd falls on both alike.
 TRIP = """trim trip
 .option method=gear reltol=1e-4 gmin=1e-15
 .include {header}
@@ -49,8 +50,8 @@ cline out 0 {{c}}
 .ends line
 {codes}
 vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {{vdd}})
-vfrc s_frc 0 pwl(0 0 3u 0 3.003u {{vddh}} 4u {{vddh}} 4.003u 0)
-varm s_arm_n 0 pwl(0 {{vdd}} 4u {{vdd}} 4.003u 0 5u 0 5.003u {{vdd}})
+vfrc s_frc 0 pwl(0 0 2u 0 2.003u {{vddh}} 3u {{vddh}} 3.003u 0)
+varm s_arm_n 0 pwl(0 {{vdd}} 2u {{vdd}} 2.003u 0 3u 0 3.003u {{vdd}})
 vsrst s_srst_n 0 pwl(0 {{vddh}} 4u {{vddh}} 4.003u 0 5u 0 5.003u {{vddh}})
 vcmp s_cmp_en 0 pwl(0 0 5u 0 5.003u {{vdd}} 8u {{vdd}} 8.003u 0)
 veval s_eval 0 pwl(0 0 6u 0 6.003u {{vdd}} 7u {{vdd}} 7.003u 0)
@@ -68,7 +69,7 @@ crail vrail 0 50f
 xreplica pd_rep col_rep s_high s_high arm_n cmp_en cmp_en_n eval srst_n s_high s_low s_low s_low frc vref vdd vddh vrail 0 replica
 .control
 tran 10n 8.5u 0 50n uic
-meas tran pd_at_wake find v(pd_rep) at=4.99u
+meas tran pd_held find v(pd_rep) at=3.99u
 meas tran latch find v(xreplica.xpixel.q) at=8.4u
 .endc
 .end
@@ -118,7 +119,7 @@ def decides_reset(context, code, level):
         f"vcode{bit} code{bit} 0 {context['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
     output = run(TRIP.format(codes=codes, level=f"{level:.6f}", **context), f"trip_{code}_{level:.5f}",
                  context["folder"])
-    return measured(output, "latch") > context["vdd"] / 2, measured(output, "pd_at_wake")
+    return measured(output, "latch") > context["vdd"] / 2, measured(output, "pd_held")
 
 
 def bisect(decide, low, high, steps=STEPS):

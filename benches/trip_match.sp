@@ -18,12 +18,12 @@ vforce_replica level_replica 0 0.6
 rforce_pixel level_pixel vref_pixel 10k
 rforce_replica level_replica vref_replica 10k
 
-* one search step: force, release, arm, wake, evaluate
+* one search step: force and arm, release, wake, evaluate
 * both integrating nodes float from 1.5 us before the wake, as in a frame, and the trip is the level
 * that each holds just before the wake
 vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {vdd})
 vfrc s_frc 0 pwl(0 0 0.5u 0 0.503u {vddh} 3.5u {vddh} 3.503u 0)
-varm s_arm_n 0 pwl(0 {vdd} 3u {vdd} 3.003u 0 4u 0 4.003u {vdd})
+varm s_arm_n 0 pwl(0 {vdd} 2u {vdd} 2.003u 0 3u 0 3.003u {vdd})
 vcmp s_cmp_en 0 pwl(0 0 5u 0 5.003u {vdd} 8u {vdd} 8.003u 0)
 veval s_eval 0 pwl(0 0 6u 0 6.003u {vdd} 7u {vdd} 7.003u 0)
 vcode4 s_code4 0 {vdd}

@@ -33,10 +33,13 @@ module trim_search (
   logic       done;
   logic [4:0] code;
 
-  // cycle 1 only forces the replica, and each step forces it again in its
-  // last read cycle for the next step. frc so ends a whole cycle before the
-  // wake, because the replica's force switch opens slowly to spare pd its
-  // channel charge and must be off before the wake lifts pd.
+  // cycle 1 only forces and arms the replica, and each step forces and arms
+  // it again in its first read cycle for the next step. The force switch
+  // opens slowly to spare pd its channel charge and must be off before the
+  // wake lifts pd. The latch is set while pd is still held, as an array
+  // pixel's is at frame start, and the storage reset comes after the
+  // release, as it does before an array check, so that the kicks of qb and
+  // srst_n on pd fall on the replica exactly as on the array.
   wire        active  = (next_cycle >= 6'd1) && (next_cycle < DONE_CYCLE);
   wire        stepping = (next_cycle >= 6'd2) && (next_cycle < DONE_CYCLE);
   logic [4:0] code_decided;
@@ -45,8 +48,8 @@ module trim_search (
     // phase decode
     boost_d   = active;
     search_d  = active;
-    frc_d     = (next_cycle == 6'd1) || (stepping && phase == 3'd6 && trial_bit != 3'd0);
-    arm_d     = stepping && (phase == 3'd0);
+    frc_d     = (next_cycle == 6'd1) || (stepping && phase == 3'd5 && trial_bit != 3'd0);
+    arm_d     = (next_cycle == 6'd1) || (stepping && phase == 3'd5 && trial_bit != 3'd0);
     srst_d    = stepping && (phase == 3'd0);
     cmp_en_d  = stepping && (phase >= 3'd1) && (phase <= 3'd3);
     eval_d    = stepping && (phase == 3'd2);

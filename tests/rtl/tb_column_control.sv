@@ -128,6 +128,7 @@ module tb_column_control;
     // trim, a force cycle, then seven cycles a bit
     if (c == 1) begin
       v[46] = 1; v[44] = 1; v[35] = 1;   // boost grst_rep_n frc
+      v[43] = 0;                         // arm_n
     end
     if (c >= 2 && c < DONE) begin
       b = 4 - (c - 2) / 7;
@@ -135,12 +136,12 @@ module tb_column_control;
       v[12:8] = golden_code(b);
       v[46] = 1; v[44] = 1;              // boost grst_rep_n
       case (p)
-        0: begin v[43] = 0; v[39] = 0; end
+        0: v[39] = 0;
         1, 3: v[41] = 1;
         2: begin v[41] = 1; v[40] = 1; end
         4: v[37] = 1;
-        5: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; end
-        6: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; v[35] = (b != 0); end
+        5: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; v[35] = (b != 0); v[43] = (b == 0); end
+        6: begin v[34] = 1; v[16] = 1; v[15] = 1; v[14] = 1; v[13] = 1; end
         default: ;
       endcase
     end
