@@ -12,7 +12,8 @@ from measure import MeasureError, load_wrdata  # noqa: E402
 ROOT = os.getcwd()
 
 # trim, frame start, TINT of 256 us and the mantissa readout during the next frame
-STOP_US = 390
+# a shorter FRAME_STOP_US is for profiling a window of the run, and the figures then fail
+STOP_US = float(os.environ.get("FRAME_STOP_US", 390))
 
 DECK = """molsnap frame, {kind}
 .option method=gear reltol=1e-4 gmin=1e-15
@@ -21,7 +22,9 @@ DECK = """molsnap frame, {kind}
 .include {root}/spice/replica.spice
 .include {root}/spice/column.spice
 .include {root}/benches/column_drive.inc
-.model ctl d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/column_control"]
+* the registers sample the image's outputs 0.8 us after they change, so a delay of 0.3 us costs nothing,
+* while the default 1 ns makes every analog step across an output change back up to it
+.model ctl d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/column_control"] delay=300n
 
 {sources}
 
@@ -31,8 +34,12 @@ set xtrtol=7
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the direct, gmin and source stepping attempts at the operating point all fail here and cost about
+* a minute, so the operating point goes straight to the transient ramp that finds it anyway
+optran 0 0 0 100n 10u 0
 save {saved}
 tran 10n {stop}u 0 50n
+rusage all
 wrdata frame.txt {saved}
 .endc
 .end
