@@ -22,8 +22,8 @@ DECK = """molsnap frame, {kind}
 .include {root}/spice/replica.spice
 .include {root}/spice/column.spice
 .include {root}/benches/column_drive.inc
-* the registers sample the image's outputs 0.8 us after they change, so a delay of 0.3 us costs nothing,
-* while the default 1 ns makes every analog step across an output change back up to it
+* the output registers load the image's outputs at the next clock edge, so a 0.3 us delay still lands them
+* well ahead of it, where the default 1 ns backs up every analog step that crosses an output change
 .model ctl d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/column_control"] delay=300n
 
 {sources}
