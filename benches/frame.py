@@ -22,9 +22,7 @@ DECK = """molsnap frame, {kind}
 .include {root}/spice/replica.spice
 .include {root}/spice/column.spice
 .include {root}/benches/column_drive.inc
-* the output registers load the image's outputs at the next clock edge, so a 0.3 us delay still lands them
-* well ahead of it, where the default 1 ns backs up every analog step that crosses an output change
-.model ctl d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/column_control"] delay=300n
+.model ctl d_cosim simulation="ivlng" sim_args=["{root}/build/rtl/column_control"]
 
 {sources}
 
@@ -34,9 +32,6 @@ set xtrtol=7
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* the direct, gmin and source stepping attempts at the operating point all fail here and cost about
-* a minute, so the operating point goes straight to the transient ramp that finds it anyway
-optran 0 0 0 100n 10u 0
 save {saved}
 tran 10n {stop}u 0 50n
 rusage all
