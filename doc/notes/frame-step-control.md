@@ -30,13 +30,15 @@ change of the image is backed up to it.
 
 ## Time step too small
 
-A Verilog-A probe that prints its node voltages at every evaluation traced the stop at 243.5 us. A register edge in the
-frame's timing is a breakpoint, and the point on it converges in two iterations with finite voltages. The
-first iteration of the next step (0.3 ns later) then reads NaN in every node, so the last solve on the edge
-must have returned NaN, which the convergence tests do not catch. Every retry starts from it, and the step is
-cut down to about 1e-19 s. ngspice 45 then names the photodiode junction of pixel 0 (`d.xdut.xpix0.xdpd.d1`),
-the last native device that it checked. The device that first returns NaN is not isolated, and this ngspice
-can not name a PSP instance.
+A Verilog-A probe that prints its node voltages at every evaluation traced the stops at 243.5 us (fast) and
+25.5 us (slow). Both sit on a register edge, which is a breakpoint. The point on the edge converges in two
+iterations, the probe reads finite voltages in both and the point is written out with finite values, but the
+first iteration of the next step (0.3 ns later) reads NaN in every node. The NaN therefore comes from the
+last solve on the edge or from what ngspice does between the two points, and the convergence tests, which
+compare with a tolerance, let it through. Every retry starts from it, and the step is cut down to about
+1e-19 s. ngspice 45 then names the photodiode junction of pixel 0 (`d.xdut.xpix0.xdpd.d1`), the last native
+device that it checked. The device or step that produces the NaN is not isolated, and this ngspice can not
+name a PSP instance.
 
 The failure strikes about one register edge in a few hundred, and which one depends on the whole
 trajectory of the run. It also occurs with the 50 ns limit. In the table, optran stands for the operating
