@@ -52,7 +52,7 @@ def start(kind, context, saved):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "frame.sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(kind=kind, sources=sources(kind), saved=" ".join(saved), stop=STOP_US,
+        handle.write(DECK.format(kind=kind, sources=sources(kind), saved=" ".join(saved), stop=f"{STOP_US:g}",
                                  **context))
     log = open(os.path.join(folder, "frame.log"), "w")
     return folder, log, subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
