@@ -12,7 +12,8 @@ from measure import MeasureError, load_wrdata  # noqa: E402
 ROOT = os.getcwd()
 
 # trim, frame start, TINT of 256 us and the mantissa readout during the next frame
-STOP_US = 390
+# a shorter FRAME_STOP_US is for profiling a window of the run, and the figures then fail
+STOP_US = float(os.environ.get("FRAME_STOP_US", 390))
 
 DECK = """molsnap frame, {kind}
 .option method=gear reltol=1e-4 gmin=1e-15
@@ -33,6 +34,7 @@ set wr_singlescale
 set wr_vecnames
 save {saved}
 tran 10n {stop}u 0 50n
+rusage all
 wrdata frame.txt {saved}
 .endc
 .end
@@ -50,7 +52,7 @@ def start(kind, context, saved):
     os.makedirs(folder, exist_ok=True)
     deck = os.path.join(folder, "frame.sp")
     with open(deck, "w") as handle:
-        handle.write(DECK.format(kind=kind, sources=sources(kind), saved=" ".join(saved), stop=STOP_US,
+        handle.write(DECK.format(kind=kind, sources=sources(kind), saved=" ".join(saved), stop=f"{STOP_US:g}",
                                  **context))
     log = open(os.path.join(folder, "frame.log"), "w")
     return folder, log, subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
