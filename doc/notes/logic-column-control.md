@@ -71,19 +71,19 @@ Both sequencers count the cycle that the coming edge will start. trim_search cou
 
 ### Trim
 
-The code is 10000 after reset. Cycle 1 only forces the replica (boost, grst_rep_n and frc). Bit b is then tried in the seven cycles that begin at cycle 2 + 7(4 - b), so bit 4 is tried first and bit 0 ends at cycle 36. boost and grst_rep_n are 1 in cycles 1 to 36. The trial bit is set in phase 0 and stays set unless the flag of phase 6 is 0, which means the replica reset.
+The code is 10000 after reset. Cycle 1 only forces and arms the replica (boost, grst_rep_n, frc and arm_n). Bit b is then tried in the seven cycles that begin at cycle 2 + 7(4 - b), so bit 4 is tried first and bit 0 ends at cycle 36. boost and grst_rep_n are 1 in cycles 1 to 36. The trial bit is set in phase 0 and stays set unless the flag of phase 6 is 0, which means the replica reset.
 
 | Phase | Outputs |
 | --- | --- |
-| 0 | trial bit set, arm_n and srst_n low |
+| 0 | trial bit set, srst_n low |
 | 1 | cmp_en |
 | 2 | cmp_en, eval |
 | 3 | cmp_en |
 | 4 | wr |
-| 5 | rs_rep, ld_rep, sel, smp, flag_en |
-| 6 | rs_rep, ld_rep, sel, smp, flag_en, and frc for bits 4 to 1 |
+| 5 | rs_rep, ld_rep, sel, smp, flag_en, and frc with arm_n low for bits 4 to 1 |
+| 6 | rs_rep, ld_rep, sel, smp, flag_en |
 
-frc is 1 in cycle 1 and in the last read cycle of every step but the last, so it ends a whole cycle before the next wake. The replica's force switch opens slowly to spare pd its channel charge, and it must be off before the wake lifts pd, so that the replica decides with a floating pd as an array pixel does (notes "Force switch still closed at the wake" and "Force switch kick on the replica").
+frc and arm are 1 in cycle 1 and in the first read cycle of every step but the last, so frc ends two cycles before the next wake and the latch is set while pd is held. The replica's force switch opens slowly to spare pd its channel charge, and it must be off before the wake lifts pd, so that the replica decides with a floating pd as an array pixel does. The storage reset of phase 0 then reaches pd after the release, as it does before an array check (notes "Force switch still closed at the wake", "Force switch kick on the replica" and "Replica and array kicks on the extracted pixel").
 
 The result is the largest code for which the replica keeps its charge. trim_done rises and boost and grst_rep_n fall at edge 37. The first frame still starts at cycle 41, so the frame benches keep their timing.
 
