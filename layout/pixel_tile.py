@@ -433,7 +433,23 @@ def wiring(d):
         wire("m3", [(x, 9.7), (x, y)])
         d.via(3, x, y, "y", "x")
     d.via(2, 12.465, y, "x", "y")
-    wire("m2", [(12.465, y), (5.605, y)])
+
+    # qb passes under pd's riser on Metal1 inside vss, because Metal2 there coupled 0.2 fF into pd
+    wire("m2", [(12.465, y), (9.4, y)])
+    for x in (9.4, 6.6):
+        d.via(1, x, y, "x", "x")
+    wire("m1", [(9.4, y), (6.6, y)])
+    wire("m2", [(6.6, y), (5.605, y)])
+    wire("m2", [(2.4, 12.55), (8.61, 12.55)])
+    wire("m3", [(2.4, 12.55), (6.85, 12.55)])
+    d.box("m2", 6.96, 12.45, 9.04, 13.5)
+    wire("m1", [(6.96, 13.45), (9.04, 13.45)])
+    d.via(1, 8.0, 13.45, "x", "x")
+    for x in (3.0, 6.6):
+        d.via(2, x, 12.55, "x", "x")
+    d.via(2, 8.61, 12.55, "x", "y")
+
+    # qb on to the rail gates
     d.via(2, 5.605, y, "x", "y")
     wire("m3", [(2.595, y), (5.605, y)])
     for x, top in ((2.595, 13.82), (5.605, 14.78)):
