@@ -21,7 +21,7 @@ The Metal4 rows switch through the frame, and the first layout ran three sensiti
 | Net | Route | Shield |
 |---|---|---|
 | pdx | Metal4 at y = 8.00, one track below the rows | vss Metal4 at y = 8.41, tied to the plate by three Via4 |
-| qb | Metal3 riser at x = 12.465, Metal2 and Metal3 at y = 13.06 under the vdd row | vdd Metal3 at x = 12.055 and 12.875 beside the riser |
+| qb | Metal3 riser at x = 12.465, Metal2, Metal1 and Metal3 at y = 13.06 under the vdd row | vdd Metal3 at x = 12.055 and 12.875 beside the riser, vss around the Metal1 crossing of pd |
 | pd | Metal3 at x = 8.16 up to y = 15.7, then Metal1 along the top edge to the reset strip | vss Metal3 at x = 8.61 against srst_n |
 | cs | Metal3 at x = 10.40, as before | vss Metal3 at x = 10.95 against sh_n, on the latch's vss stack |
 
@@ -38,4 +38,6 @@ Couplings to signal nets in the extracted pixel (fF), before and after:
 | pd to grst_n | 0.43 | 0.08 |
 | cs to sh_n | 0.53 | 0.30 |
 
-What remains on pd is mostly inside the devices that touch it: qb (0.26 fF) and cmp_rail (0.27 fF) come from the latch's reset device and the comparator input, whose gate and contacts sit 0.15 um apart. The rest of cs to sh_n is the shutter's own 2 um gate beside the cs contact, Of the other lines that switch while cs holds a value, clrm (0.20 fF) runs on Metal2 under the cs line from y = 4.5 to 9.1 um, and clr, eval and wr add 0.14, 0.13 and 0.08 fF. Note that pd's run along the top edge is kept on Metal1, because on Metal2 it passed closer to the full-height Metal3 lines and raised pd to qb and cs.
+What remains on pd is mostly inside the devices that touch it. cmp_rail (0.27 fF) comes from the comparator input, whose gate and contacts sit 0.15 um apart. The rest of cs to sh_n is the shutter's own 2 um gate beside the cs contact, Of the other lines that switch while cs holds a value, clrm (0.20 fF) runs on Metal2 under the cs line from y = 4.5 to 9.1 um, and clr, eval and wr add 0.14, 0.13 and 0.08 fF. Note that pd's run along the top edge is kept on Metal1, because on Metal2 it passed closer to the full-height Metal3 lines and raised pd to qb and cs.
+
+A latch clear lifted pd by about 8 mV, because qb rises by 1.2 V and carried 0.255 fF of wiring to pd (about 37 fF in all). Magic's sidewall term falls only as 1/d out to 8 um, so most of it came from qb's Metal2 crossing at y = 13.06 um, which ran 1 um above pd's Metal2 to the input gate and under pd's Metal3 riser. qb now crosses the riser on Metal1 from x = 6.6 to 9.4 um. A vss Metal2 plate over that crossing, a vss Metal1 line above it at y = 13.45 um and vss Metal2 and Metal3 lines at y = 12.55 um between the two runs are tied to the vss Metal3 at x = 8.61 um. This took pd to qb from 0.255 to 0.060 fF and added about 0.6 fF to vss on pd and 0.9 fF on qb. Of the rest, 0.032 fF is the reset device's own qb gate and contact beside pd's drain and the Metal1 along the top edge, which no shield can reach without moving that strip. Probing was done by cutting one via at a time and extracting the flattened cell with Magic, which reports the cut-off piece as a node of its own.
