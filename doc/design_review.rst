@@ -172,6 +172,21 @@ the architecture, so they are reviewed in the same way. A run named here is a be
        out1, an lv node, 0.25 V past its supply.
      - A minimum pull-up below a separate current limiter, and a 9 fF thick-oxide capacitor on out1.
      - frame (row lv_stress)
+   * - D12
+     - serious, found in layout
+     - The first routed pixel coupled 2.5 fF from wr onto qb, 2.7 fF from clr onto pdx and 2.1 fF from arm_n
+       and cmp_en_n onto pd, and 0.26 fF from qb onto pd, which lifted a pixel that a check keeps by 6.6 mV.
+     - Sensitive nodes moved off the switching lines' layers and rows, with vss shields between them.
+       layout/couplings.py prints each sensitive node's largest couplings from the extracted pixel.
+     - check_lift and check_edge on the extracted pixel, frame (row lv_stress)
+   * - D13
+     - serious, found in layout
+     - On the extracted pixel the storage reset before a check kicks pd down by about 9 mV, and the array
+       took the kick with pd floating while the replica took it with its force switch still closing, so the
+       trim landed about 15 mV off for the array.
+     - The search forces and arms the replica together a cycle earlier, and its storage reset comes after the
+       release, as before an array check.
+     - check_edge (every corner), trim, logic testbench
    * - R3.1
      - serious
      - EXP 3 pixels read 3.4 to 4.3 % high on Cs: the half-cycle shutter, the latch-clear kick of the
