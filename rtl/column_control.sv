@@ -4,17 +4,17 @@ module column_control #(
   parameter int MROW = 5
 ) (
   input  wire [2:0]   in_vec,
-  output logic [46:0] out_vec
+  output logic [47:0] out_vec
 );
   // arm_n crst_n srst_n sh_n high, code 10000
-  localparam logic [46:0] RESET_VEC = (47'd1 << 43) | (47'd1 << 42) | (47'd1 << 39) | (47'd1 << 38)
-                                      | (47'b10000 << 8);
+  localparam logic [47:0] RESET_VEC = (48'd1 << 43) | (48'd1 << 42) | (48'd1 << 39) | (48'd1 << 38)
+                                      | (48'b10000 << 8);
 
   wire clk   = in_vec[2];
   wire rst_n = in_vec[1];
   wire flag  = in_vec[0];
 
-  logic [46:0] out_next;
+  logic [47:0] out_next;
 
   column_logic #(.TINT(TINT), .MROW(MROW)) u_logic (
     .clk(clk), .rst_n(rst_n), .flag(flag), .out_next(out_next));

@@ -6,22 +6,22 @@ module column_logic #(
   input  wire         clk,
   input  wire         rst_n,
   input  wire         flag,
-  output logic [46:0] out_next  // out_vec as the coming edge loads it
+  output logic [47:0] out_next  // out_vec as the coming edge loads it
 );
   // trim
   logic [4:0] code_next;
   logic       done_next, trim_last;
-  logic trim_boost, trim_search, trim_frc, trim_arm, trim_srst, trim_cmp, trim_eval, trim_wr, trim_read;
+  logic trim_wake, trim_boost, trim_search, trim_frc, trim_arm, trim_srst, trim_cmp, trim_eval, trim_wr, trim_read;
 
   trim_search u_trim (
     .clk(clk), .rst_n(rst_n), .flag(flag),
     .code_next(code_next), .done_next(done_next), .last(trim_last),
-    .boost_d(trim_boost), .search_d(trim_search), .frc_d(trim_frc), .arm_d(trim_arm), .srst_d(trim_srst),
+    .wake_d(trim_wake), .boost_d(trim_boost), .search_d(trim_search), .frc_d(trim_frc), .arm_d(trim_arm), .srst_d(trim_srst),
     .cmp_en_d(trim_cmp), .eval_d(trim_eval), .wr_d(trim_wr), .rep_rd_d(trim_read)
   );
 
   // frames
-  logic        frame_boost, frame_grst, frame_arm, frame_crst, frame_cmp, frame_eval;
+  logic        frame_wake, frame_boost, frame_grst, frame_arm, frame_crst, frame_cmp, frame_eval;
   logic        frame_srst, frame_sh, frame_wr, frame_clr, frame_ld, frame_smp;
   logic        frame_flag_en, frame_mvalid;
   logic [15:0] frame_rs;
@@ -30,7 +30,7 @@ module column_logic #(
 
   frame_sequencer #(.TINT(TINT), .MROW(MROW)) u_frame (
     .clk(clk), .rst_n(rst_n), .flag(flag), .start(trim_last),
-    .boost_d(frame_boost), .grst_d(frame_grst), .arm_d(frame_arm), .crst_d(frame_crst),
+    .wake_d(frame_wake), .boost_d(frame_boost), .grst_d(frame_grst), .arm_d(frame_arm), .crst_d(frame_crst),
     .cmp_en_d(frame_cmp), .eval_d(frame_eval), .srst_d(frame_srst), .sh_d(frame_sh),
     .wr_d(frame_wr), .clr_d(frame_clr), .rs_d(frame_rs), .ld_d(frame_ld), .smp_d(frame_smp),
     .flag_en_d(frame_flag_en), .mvalid_d(frame_mvalid), .exp_d(frame_exp), .row_d(frame_row)
@@ -38,6 +38,7 @@ module column_logic #(
 
   // output map
   always_comb begin
+    out_next[47]    = trim_wake | frame_wake;         // wake
     out_next[46]    = trim_boost | frame_boost;       // boost
     out_next[45]    = ~frame_grst;                    // grst_n
     out_next[44]    = trim_search;                    // grst_rep_n

@@ -7,6 +7,7 @@ module frame_sequencer #(
   input  wire         rst_n,
   input  wire         flag,      // 1 = pixel kept its charge
   input  wire         start,     // coming edge starts cycle 40
+  output logic        wake_d,
   output logic        boost_d,
   output logic        grst_d,
   output logic        arm_d,
@@ -61,11 +62,12 @@ module frame_sequencer #(
   // check decode
   // compare with OFFSET_WIDTH-bit constants rather than int, so an unknown
   // offset stays X in simulation.
-  logic [3:1] at_boost, at_srst, at_cmp, at_eval, at_crst, at_read, at_clear;
+  logic [3:1] at_wake, at_boost, at_srst, at_cmp, at_eval, at_crst, at_read, at_clear;
   logic [3:0] read_row [1:3];
 
   for (genvar k = 1; k <= 3; k++) begin : g_check
     localparam int RK = TINT - (TINT >> k);
+    assign at_wake[k]  = (offset >= OFFSET_WIDTH'(RK - 7)) && (offset <= OFFSET_WIDTH'(RK - 2));
     assign at_boost[k] = (offset >= OFFSET_WIDTH'(RK - 6)) && (offset <= OFFSET_WIDTH'(RK - 2));
     assign at_srst[k]  = (offset == OFFSET_WIDTH'(RK - 5));
     assign at_cmp[k]   = (offset >= OFFSET_WIDTH'(RK - 4)) && (offset <= OFFSET_WIDTH'(RK - 2));
@@ -76,6 +78,7 @@ module frame_sequencer #(
     assign at_clear[k] = (offset == OFFSET_WIDTH'(RK + 16));
   end
 
+  wire check_wake  = running && |at_wake;
   wire check_boost = running && |at_boost;
   wire check_srst  = running && |at_srst;
   wire check_cmp   = running && |at_cmp;
@@ -97,6 +100,7 @@ module frame_sequencer #(
   wire frame_start    = (offset >= OFFSET_WIDTH'(TINT + 1));
 
   always_comb begin
+    wake_d    = check_wake;
     boost_d   = check_boost;
     grst_d    = !running || frame_start;
     arm_d     = running && frame_start;

@@ -6,6 +6,7 @@ module trim_search (
   output logic [4:0] code_next,
   output logic       done_next,
   output logic       last,
+  output logic       wake_d,
   output logic       boost_d,
   output logic       search_d, // grst_rep_n
   output logic       frc_d,
@@ -33,6 +34,8 @@ module trim_search (
   logic       done;
   logic [4:0] code;
 
+  // the rail wakes in cycle 0, a cycle ahead of the boost, so that the follower's gate has
+  // settled on its tap before the bias comes on.
   // cycle 1 only forces the replica, and each step forces it again in its
   // last read cycle for the next step. frc so ends a whole cycle before the
   // wake, because the replica's force switch opens slowly to spare pd its
@@ -43,6 +46,7 @@ module trim_search (
 
   always_comb begin
     // phase decode
+    wake_d    = (next_cycle < DONE_CYCLE);
     boost_d   = active;
     search_d  = active;
     frc_d     = (next_cycle == 6'd1) || (stepping && phase == 3'd6 && trial_bit != 3'd0);

@@ -11,7 +11,8 @@ CASES = ROOT / "tests" / "cases"
 VDDH = 1.8
 US = 1e-6
 NS = 1e-9
-NBITS = 47
+ORDER_BITS = 47
+NBITS = 48
 
 
 # a missing tool fails these tests, it never skips them
@@ -43,11 +44,11 @@ def _simulate(deck_text, cwd, datname):
     return columns["time"], columns
 
 
-# logic level of a0..a46, None between the rails
-def _sample(t, columns, at):
+# logic level of a0..a47 (a0..a46 in the order deck), None between the rails
+def _sample(t, columns, at, nbits=NBITS):
     i = int(np.searchsorted(t, at, side="right")) - 1
     bits = []
-    for k in range(NBITS):
+    for k in range(nbits):
         v = columns[f"v(a{k})"][i]
         bits.append(1 if v > 0.9 * VDDH else 0 if v < 0.1 * VDDH else None)
     return bits
@@ -76,7 +77,7 @@ def _crossings(t, v, rising):
 # walking one sits at bit k from k to k+1 us. The flag inverts the word from
 # 20.2 to 22.8 us, and rst_n is low again from 48.3 to 49.3 us.
 def _order_expected():
-    full = (1 << NBITS) - 1
+    full = (1 << ORDER_BITS) - 1
     expected = []
     for k in range(0, 51):
         at = (k + 0.5) * US
@@ -84,7 +85,7 @@ def _order_expected():
             count = k
         else:
             count = max(0, k - 49)
-        word = (1 << count) if count < NBITS else 0
+        word = (1 << count) if count < ORDER_BITS else 0
         if 20.2 < k + 0.5 < 22.8:
             word ^= full
         expected.append((at, word))
@@ -95,12 +96,12 @@ def _order_expected():
 def _order_errors(t, columns):
     errors = []
     for at, word in _order_expected():
-        bits = _sample(t, columns, at)
+        bits = _sample(t, columns, at, ORDER_BITS)
         if any(b is None for b in bits):
             errors.append(f"t={at / US:.2f} us: nodes between rails: "
                           f"{[f'a{k}' for k, b in enumerate(bits) if b is None]}")
             continue
-        for k in range(NBITS):
+        for k in range(ORDER_BITS):
             want = (word >> k) & 1
             if bits[k] != want:
                 errors.append(f"t={at / US:.2f} us: node a{k} (o{k}) is {bits[k]}, "
@@ -129,8 +130,8 @@ def _unwrap(deck):
 
 def test_swapped_order_is_caught(order_image):
     deck = _unwrap((CASES / "dcosim_order.cir").read_text())
-    msb_first = " ".join(f"o{k}" for k in range(NBITS - 1, -1, -1))
-    lsb_first = " ".join(f"o{k}" for k in range(NBITS))
+    msb_first = " ".join(f"o{k}" for k in range(ORDER_BITS - 1, -1, -1))
+    lsb_first = " ".join(f"o{k}" for k in range(ORDER_BITS))
     assert f"] [{msb_first}] ctl" in deck
     swapped = deck.replace(f"] [{msb_first}] ctl", f"] [{lsb_first}] ctl")
     t, columns = _simulate(swapped, order_image, "dcosim_order.dat")
@@ -225,9 +226,9 @@ def test_column_control_through_dcosim(logic_runs):
         return abs(x - y) < tol
 
     # reset and idle, held by the registers from the operating point on
-    for at in (0, 0.1 * US, _edge(0) + 0.25 * US):
+    for at, want in ((0, RESET_WORD), (0.1 * US, RESET_WORD), (_edge(0) + 0.25 * US, RESET_WORD | 1 << 47)):
         w = word(at)
-        assert w == RESET_WORD, f"word at {at / US} us {w:047b}, want {RESET_WORD:047b}"
+        assert w == want, f"word at {at / US} us {w:048b}, want {want:048b}"
 
     # trim, a force cycle, then seven cycles a bit with frc in the last
     want_codes = {4: 0b10000, 3: 0b11000, 2: 0b10100, 1: 0b10110, 0: 0b10101}
@@ -237,7 +238,7 @@ def test_column_control_through_dcosim(logic_runs):
             w = word(_edge(c) + 0.25 * US)
             p = c - first
             assert field(w, 12, 8) == code, f"cycle {c}: code {field(w, 12, 8):05b}, want {code:05b}"
-            assert bit(w, 46) and bit(w, 44), f"cycle {c}: boost or grst_rep_n low in the search"
+            assert bit(w, 47) and bit(w, 46) and bit(w, 44), f"cycle {c}: wake, boost or grst_rep_n low in the search"
             assert not bit(w, 7), f"cycle {c}: trim_done early"
             assert bit(w, 35) == (p == 6 and b != 0), f"cycle {c}: frc {bit(w, 35)} in phase {p}"
             assert bit(w, 43) == (p != 0) and bit(w, 39) == (p != 0), f"cycle {c}: arm_n/srst_n"
@@ -256,7 +257,12 @@ def test_column_control_through_dcosim(logic_runs):
     assert [round((x - OFFSET) / US - 0.5) for x in falls(35)] == [c + 1 for c in firsts], \
         f"frc fell at {falls(35)}"
     w = word(_edge(37) + 0.25 * US)
-    assert field(w, 12, 8) == 0b10101 and bit(w, 7) and not bit(w, 44) and not bit(w, 46)
+    assert field(w, 12, 8) == 0b10101 and bit(w, 7) and not bit(w, 44) and not bit(w, 46) and not bit(w, 47)
+    assert len(rises(47)) == 4 and near(rises(47)[0], _edge(0)), f"wake rose at {rises(47)}"
+    assert len(rises(46)) == 4 and near(rises(46)[0], _edge(1)), f"boost rose at {rises(46)}"
+    for wake, boost in zip(rises(47)[1:], rises(46)[1:]):
+        assert near(boost - wake, US), f"wake at {wake / US} us is not a cycle ahead of the boost"
+    assert [near(a, b) for a, b in zip(falls(47), falls(46))] == [True] * 4, "wake and boost fall apart"
 
     # first frame
     assert any(near(x, _edge(41)) for x in falls(43)), f"arm_n fell at {falls(43)}"

@@ -14,7 +14,7 @@ aflag dflag_level dclk_n null null dflag null flag_sample
 alogic_clock dclk dclk_logic logic_delay
 alogic_reset drst drst_logic logic_delay
 .model logic_delay d_buffer rise_delay=100n fall_delay=100n
-actl [dclk_logic drst_logic dflag] [n_boost n_grst_n n_grst_rep_n n_arm_n n_crst_n n_cmp_en n_eval n_srst_n
+actl [dclk_logic drst_logic dflag] [n_wake n_boost n_grst_n n_grst_rep_n n_arm_n n_crst_n n_cmp_en n_eval n_srst_n
 + n_sh_n n_wr n_clr n_frc n_rs_rep n_rs15 n_rs14 n_rs13 n_rs12 n_rs11 n_rs10 n_rs9 n_rs8 n_rs7 n_rs6 n_rs5
 + n_rs4 n_rs3 n_rs2 n_rs1 n_rs0 n_ld n_ld_rep n_sel n_smp n_flag_en n_code4 n_code3 n_code2 n_code1 n_code0
 + n_trim_done n_mvalid n_exp1 n_exp0 n_row3 n_row2 n_row1 n_row0] ctl
@@ -23,6 +23,7 @@ actl [dclk_logic drst_logic dflag] [n_boost n_grst_n n_grst_rep_n n_arm_n n_crst
 * every control line changes at its clock edge, whatever the analog time step
 .model register_low d_dff ic=0
 .model register_high d_dff ic=1
+areg_wake n_wake dclk null ~drst d_wake null register_low
 areg_boost n_boost dclk null ~drst d_boost null register_low
 areg_grst_n n_grst_n dclk null ~drst d_grst_n null register_low
 areg_grst_rep_n n_grst_rep_n dclk null ~drst d_grst_rep_n null register_low

@@ -13,7 +13,7 @@ module tb_column_control;
 
   // design under test
   reg clk = 1'b0, rst_n = 1'b1, flag = 1'b0;
-  wire [46:0] out_vec;
+  wire [47:0] out_vec;
   column_control #(.TINT(TINT), .MROW(MROW)) dut (
     .in_vec({clk, rst_n, flag}), .out_vec(out_vec));
 
@@ -29,9 +29,9 @@ module tb_column_control;
     #10;
     flag_held = flag;
   end
-  wire [14:0] image_hi;
+  wire [15:0] image_hi;
   wire [31:0] image_lo;
-  reg  [46:0] image_q;
+  reg  [47:0] image_q;
   column_control_dcosim #(.TINT(TINT), .MROW(MROW)) image (
     .in_vec({clk_late, rst_late, flag_held}), .out_hi(image_hi), .out_lo(image_lo));
   always @(posedge clk or negedge rst_n)
@@ -108,8 +108,8 @@ module tb_column_control;
 
   integer final_code = 0;
 
-  function automatic [46:0] reset_vec();
-    reg [46:0] v;
+  function automatic [47:0] reset_vec();
+    reg [47:0] v;
     v = '0;
     v[43] = 1; v[42] = 1; v[39] = 1; v[38] = 1;  // arm_n crst_n srst_n sh_n
     v[12:8] = 5'b10000;
@@ -117,13 +117,14 @@ module tb_column_control;
   endfunction
 
   // expected out_vec in cycle c
-  function automatic [46:0] golden(input integer c);
-    reg [46:0] v;
+  function automatic [47:0] golden(input integer c);
+    reg [47:0] v;
     integer b, p, o, f, r, q, rk;
     v = reset_vec();
     v[45] = (c >= G0);                   // grst_n
     v[7]  = (c >= DONE);                 // trim_done
     v[12:8] = (c >= DONE) ? final_code : 5'b10000;
+    v[47] = (c < DONE);                  // wake, a cycle ahead of the search's boost
 
     // trim, a force cycle, then seven cycles a bit
     if (c == 1) begin
@@ -164,6 +165,7 @@ module tb_column_control;
       // checks
       for (int k = 1; k <= 3; k++) begin
         rk = (k == 1) ? R1 : (k == 2) ? R2 : R3;
+        if (o >= rk - 7 && o <= rk - 2) v[47] = 1;
         if (o >= rk - 6 && o <= rk - 2) v[46] = 1;
         if (o == rk - 5) v[39] = 0;
         if (o >= rk - 4 && o <= rk - 2) v[41] = 1;
@@ -182,10 +184,10 @@ module tb_column_control;
     return v;
   endfunction
 
-  function automatic string diff_string(input [46:0] got, input [46:0] want);
+  function automatic string diff_string(input [47:0] got, input [47:0] want);
     string s;
     s = "";
-    for (int i = 46; i >= 0; i--)
+    for (int i = 47; i >= 0; i--)
       if (got[i] !== want[i]) s = {s, $sformatf(" [%0d]=%b(want %b)", i, got[i], want[i])};
     return s;
   endfunction
@@ -193,7 +195,7 @@ module tb_column_control;
   // comparison with the model, once per clock phase
   always @(posedge clk) begin : compare
     integer c;
-    reg [46:0] g;
+    reg [47:0] g;
     if (running) begin
       n = n + 1;
       if (n == 0) t_edge0 = $realtime;
