@@ -1,17 +1,24 @@
 import math
 
 VDD = 1.2
-UNIT = {"w": 4.0, "l": 2.0}
-UNIT_CURRENT = 0.25e-6
-IDLE_UNITS = 1
 MIRROR_RATIO = 7
-
-# the legs' drains sit about 0.25 V above the reference diode's, so each unit carries a quarter more
-LEG_GAIN = 1.25
 
 LOAD_CURRENT = 17 * 0.2e-6
 DROOP = 1.6e-3
 RAIL_GM_ID = 25
+
+# charge that the rail hands the seventeen pixels at a wake, their inputs' source, well and pdx
+# (wake_charge_fc of benches/dac.sp, 78 fC at tt and 90 fC at fast). The capacitor alone would dip
+# by WAKE_DIP, and the follower holds the dip to about 15 mV.
+WAKE_CHARGE = 90e-15
+WAKE_DIP = 0.1
+WAKE_RECOVERY = 50e-9
+
+# the reference runs from vddh through its own rppd, so its current falls with vddh and the diode's
+# threshold at the slow corner. The droop budget is met there, and tt and fast carry more.
+SLOW_SHARE = 0.70
+SLOW_VDDH = 1.65
+REFERENCE_DROP = 1.15
 
 # the follower's well sits at vddh, so the rail sees gm + gmb. gmb/gm is taken from the tap
 # and rail steps of benches/dac.sp at tt (gain 0.724)
@@ -20,7 +27,9 @@ FOLLOWER_LENGTH = 0.45
 # with gmb the rail sees about 27 uS/uA, a margin for the slow corner's lower bias
 FOLLOWER_GM_ID = 19.5
 
-STRING_CURRENT = 1e-6
+# the string only runs while the rail is awake, so it carries enough current to settle the
+# follower's gate within the wake cycle
+STRING_CURRENT = 4e-6
 # a step 1% over 10 mV leaves the span a few millivolts beyond the 310 mV it must cover
 STEP = 10.1e-3
 SEGMENTS = 32
@@ -47,14 +56,15 @@ LEVELS = 5
 
 HV_LENGTH = 0.45
 SOURCE_GM_ID = 16
-CASCODE_GM_ID = 15
-HV_MIN_WIDTH = 0.3
+
+# switches in the reference and at the string's foot, wide enough that their drop hardly moves the
+# current or the taps at a 1.08 V gate
+ENABLE_WIDTH = 4.0
+FOOT_WIDTH = 10.0
+PARK_WIDTH = 1.0
 
 HEADER_LOAD = 40e-15
 HEADER_DELAY = 1.5e-9
-
-WAKE_CHARGE = 40e-15
-WAKE_DIP = 50e-3
 
 # single fingers wider than the swept 10 um come out of the models with a much higher threshold
 FINGER = 10.0
@@ -65,13 +75,14 @@ def split(width):
     return {"w": width / count, "m": count}
 
 
-def boost_units():
-    current = LOAD_CURRENT / (RAIL_GM_ID * DROOP)
-    return math.ceil(current / (UNIT_CURRENT * LEG_GAIN * MIRROR_RATIO)) - IDLE_UNITS
+def slow_current():
+    droop = LOAD_CURRENT / (RAIL_GM_ID * DROOP)
+    charge = WAKE_CHARGE / WAKE_RECOVERY
+    return max(droop, charge)
 
 
 def rail_current():
-    return (IDLE_UNITS + boost_units()) * UNIT_CURRENT * LEG_GAIN * MIRROR_RATIO
+    return slow_current() / SLOW_SHARE
 
 
 def follower_gain(tables):
@@ -125,22 +136,18 @@ def tree(tables):
 
 
 def bias(tables):
-    idle = IDLE_UNITS * UNIT_CURRENT * LEG_GAIN
-    boost = boost_units() * UNIT_CURRENT * LEG_GAIN
-    diode = split(tables.width_for("hv_pmos", HV_LENGTH, SOURCE_GM_ID, rail_current() / MIRROR_RATIO))
+    reference = rail_current() / MIRROR_RATIO
+    diode = split(tables.width_for("hv_pmos", HV_LENGTH, SOURCE_GM_ID, reference))
     return {
-        "xidle": dict(UNIT, m=IDLE_UNITS),
-        "xboost": dict(UNIT, m=boost_units()),
-        "xshield": {"w": max(HV_MIN_WIDTH, tables.width_for("hv_nmos", HV_LENGTH, CASCODE_GM_ID, idle)), "l": HV_LENGTH},
-        "xgate": {"w": max(HV_MIN_WIDTH, tables.width_for("hv_nmos", HV_LENGTH, CASCODE_GM_ID, boost)), "l": HV_LENGTH},
+        "xreference": {"w": RESISTOR_WIDTH, "l": rppd_length(REFERENCE_DROP / reference)},
+        "xenable": {"w": ENABLE_WIDTH, "l": HV_LENGTH},
         "xdiode": {"w": diode["w"], "l": HV_LENGTH, "m": diode["m"]},
         "xsource": {"w": diode["w"], "l": HV_LENGTH, "m": diode["m"] * MIRROR_RATIO},
     }
 
 
 def buffer(tables):
-    current = rail_current()
-    follower = split(tables.width_for("hv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID, current))
+    follower = split(tables.width_for("hv_pmos", FOLLOWER_LENGTH, FOLLOWER_GM_ID, slow_current()))
     side = tables.cmim_side(WAKE_CHARGE / WAKE_DIP)
     minimal = tables.minimal_inverter("hv")
     scale = math.ceil(tables.inverter_delay("hv", HEADER_LOAD) / HEADER_DELAY)
@@ -149,6 +156,8 @@ def buffer(tables):
         "xdecouple": {"w": side, "l": side},
         "xheadn": {"w": minimal["wn"] * scale, "l": minimal["l"]},
         "xheadp": {"w": minimal["wp"] * scale, "l": minimal["l"]},
+        "xpark": {"w": PARK_WIDTH, "l": HV_LENGTH},
+        "xfoot": {"w": FOOT_WIDTH, "l": HV_LENGTH},
     }
 
 

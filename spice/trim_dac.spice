@@ -1,4 +1,4 @@
-.subckt trim_dac code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss
+.subckt trim_dac code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n vdd vddh vss
 
 * code complements
 xinv0n code0_n code0 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimal, charges its switch gates in well under a nanosecond
@@ -13,41 +13,41 @@ xinv4n code4_n code4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimal, charges its
 xinv4p code4_n code4 vdd vdd sg13_lv_pmos w=0.30u l=0.13u $ minimal, twice the nmos width
 
 * string
-xtop vdd tap32 vss rhigh w=1.00u l=348.36u $ holds the taps at 0.24 to 0.67 V at tt, 0.8 V below the rail, same width as the segments so the ratio holds over process
-xseg31 tap32 tap31 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg30 tap31 tap30 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg29 tap30 tap29 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg28 tap29 tap28 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg27 tap28 tap27 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg26 tap27 tap26 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg25 tap26 tap25 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg24 tap25 tap24 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg23 tap24 tap23 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg22 tap23 tap22 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg21 tap22 tap21 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg20 tap21 tap20 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg19 tap20 tap19 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg18 tap19 tap18 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg17 tap18 tap17 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg16 tap17 tap16 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg15 tap16 tap15 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg14 tap15 tap14 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg13 tap14 tap13 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg12 tap13 tap12 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg11 tap12 tap11 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg10 tap11 tap10 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg9 tap10 tap9 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg8 tap9 tap8 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg7 tap8 tap7 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg6 tap7 tap6 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg5 tap6 tap5 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg4 tap5 tap4 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg3 tap4 tap3 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg2 tap3 tap2 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg1 tap2 tap1 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xseg0 tap1 tap0 vss rhigh w=1.00u l=9.31u $ 13.9 kohm, 13.9 mV a tap and a 10.1 mV rail step through the follower gain of 0.724
-xbottom tap0 base vss rhigh w=1.00u l=79.64u $ lifts tap 0 to 0.24 V with the rppd below
-xbottom_rppd base vss vss rppd w=1.00u l=469.69u $ rppd drifts a third as much as rhigh over the corners, so half the bottom in rppd tilts the taps against the follower's drift
+xtop vdd tap32 vss rhigh w=1.00u l=87.01u $ holds the taps at 0.24 to 0.67 V at tt, 0.8 V below the rail, same width as the segments so the ratio holds over process
+xseg31 tap32 tap31 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg30 tap31 tap30 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg29 tap30 tap29 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg28 tap29 tap28 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg27 tap28 tap27 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg26 tap27 tap26 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg25 tap26 tap25 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg24 tap25 tap24 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg23 tap24 tap23 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg22 tap23 tap22 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg21 tap22 tap21 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg20 tap21 tap20 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg19 tap20 tap19 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg18 tap19 tap18 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg17 tap18 tap17 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg16 tap17 tap16 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg15 tap16 tap15 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg14 tap15 tap14 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg13 tap14 tap13 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg12 tap13 tap12 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg11 tap12 tap11 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg10 tap11 tap10 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg9 tap10 tap9 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg8 tap9 tap8 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg7 tap8 tap7 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg6 tap7 tap6 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg5 tap6 tap5 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg4 tap5 tap4 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg3 tap4 tap3 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg2 tap3 tap2 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg1 tap2 tap1 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xseg0 tap1 tap0 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
+xbottom tap0 base vss rhigh w=1.00u l=19.83u $ lifts tap 0 to 0.24 V with the rppd below
+xbottom_rppd base foot vss rppd w=1.00u l=117.25u $ rppd drifts a third as much as rhigh over the corners, so half the bottom in rppd tilts the taps against the follower's drift
 
 * tree level 0
 xsw0_0n tap0 code0_n mux1_0 vss sg13_lv_nmos w=1.32u l=0.13u $ five in series stay under 30 kohm so a wake kick on the follower gate fades fast
@@ -183,19 +183,24 @@ xsw4_0p mux4_0 code4 select vdd sg13_lv_pmos w=1.32u l=0.13u $ same width as the
 xsw4_1n mux4_1 code4 select vss sg13_lv_nmos w=1.32u l=0.13u $ five in series stay under 30 kohm so a wake kick on the follower gate fades fast
 xsw4_1p mux4_1 code4_n select vdd sg13_lv_pmos w=1.32u l=0.13u $ same width as the nmos, carries the upper taps
 
+* string foot
+* the foot opens while the rail sleeps, so every tap and the follower's gate rest at vdd and the
+* follower is off against the parked rail
+xfoot foot wake vss vss sg13_hv_nmos w=10.00u l=0.45u $ about 0.5 kohm at a 1.08 V gate, under 1 % of the bottom resistance
+
 * rail follower
 * the well sits at vddh, so the body effect lifts the offset with vddh - vrail and the rail keeps
 * the lv follower's drift over the corners
-xfollow vss select vrail vddh sg13_hv_pmos w=9.99u l=0.45u m=79 $ gm/id 19.5 at the boosted 85 uA, with gmb the load droop stays under 2 mV
-xdecouple vrail vss cap_cmim w=23.04u l=23.04u $ 0.8 pF takes the 40 fC wake charge with a 50 mV dip even before the follower reacts
+xfollow vss select vrail vddh sg13_hv_pmos w=9.95u l=0.45u m=79 $ gm/id 19.5 at the slow corner's 85 uA, with gmb the load droop stays under 2 mV
+xdecouple vrail vss cap_cmim w=24.44u l=24.44u $ 0.9 pF alone would dip 0.1 V under the 90 fC wake charge, and the follower holds it near 15 mV
+xpark vrail boost vdd vddh sg13_hv_pmos w=1.00u l=0.45u $ holds the rail at vdd while the bias is off, so cmp_en_n stays high and the pixels' inputs grounded
 
 * follower bias
-xidle idle_leg nbias vss vss sg13_lv_nmos w=4.00u l=2.00u m=1 $ one reference unit
-xboost boost_leg nbias vss vss sg13_lv_nmos w=4.00u l=2.00u m=38 $ units that lift the rail bias to the value the droop budget needs
-xshield mirror vdd idle_leg vss sg13_hv_nmos w=0.30u l=0.45u $ minimum hv width, a cascode that keeps vddh off the lv leg
-xgate mirror boost boost_leg vss sg13_hv_nmos w=8.17u l=0.45u $ gm/id 15 at the boost leg current, cascode and boost switch in one
-xdiode mirror mirror vddh vddh sg13_hv_pmos w=9.92u l=0.45u m=5 $ gm/id 16 so the copy stays saturated with 0.2 V across it
-xsource vrail mirror vddh vddh sg13_hv_pmos w=9.92u l=0.45u m=35 $ seven diodes, about 2 uA idle and 85 uA boosted
+* the reference is the block's own, a diode and an rppd from vddh that only conduct with boost
+xdiode mirror mirror vddh vddh sg13_hv_pmos w=8.82u l=0.45u m=8 $ gm/id 16 so the copy stays saturated with 0.2 V across it
+xreference mirror reference vss rppd w=1.00u l=256.72u $ 67 kohm sets 17 uA at tt and 12 uA at slow, and rppd moves only a tenth over the corners
+xenable reference boost vss vss sg13_hv_nmos w=4.00u l=0.45u $ wide enough that its drop at a 1.08 V gate hardly moves the current
+xsource vrail mirror vddh vddh sg13_hv_pmos w=8.82u l=0.45u m=56 $ seven diodes, about 120 uA at tt and 85 uA at slow
 
 * header drive
 xheadn cmp_en_n cmp_en vss vss sg13_hv_nmos w=0.60u l=0.45u $ minimal hv inverter doubled for 1.5 ns into 40 fF, hv because vrail can pass 1.32 V

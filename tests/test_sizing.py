@@ -132,7 +132,7 @@ def test_trim_dac_keeps_thin_oxide_off_the_rail():
     ports, devices = trim_dac_netlist()
     for name, words in devices.items():
         if words[4].startswith("sg13_lv_"):
-            assert not {"vrail", "cmp_en_n", "vddh", "mirror"} & set(words[:4]), name
+            assert not {"vrail", "cmp_en_n", "vddh", "mirror", "reference"} & set(words[:4]), name
     # the well at vddh is what the string's placement relies on
     assert devices["xfollow"][:5] == ["vss", "select", "vrail", "vddh", "sg13_hv_pmos"]
 
@@ -144,7 +144,7 @@ def test_trim_dac_bench_watches_every_thin_oxide_node():
         if match:
             watched.update(n for n in match.group(1).split() if n != "$lv_nodes")
     nodes = thin_oxide_nodes()
-    assert len(nodes) == 76
+    assert len(nodes) == 73
     assert watched == nodes
 
 
@@ -164,7 +164,7 @@ def test_trim_dac_string_places_the_taps(printed):
     bottom = rhigh_ohms(size["xbottom"]["l"]) + rppd
     total = bottom + 32 * segment + rhigh_ohms(size["xtop"]["l"])
     assert all(size[f"xseg{k}"] == size["xseg0"] for k in range(32))
-    assert total == pytest.approx(1.2e6, rel=0.01)
+    assert total == pytest.approx(0.3e6, rel=0.01)
     # tap 16 at 0.462 V and 13.9 mV a tap, the 10.1 mV rail step over the follower's gain of 0.724
     assert 1.2 * (bottom + 16 * segment) / total == pytest.approx(0.462, abs=1e-3)
     assert 1.2 * segment / total == pytest.approx(13.95e-3, rel=0.01)
