@@ -24,9 +24,9 @@ ahigh [d_grst_n d_grst_rep_n d_crst_n d_srst_n d_sh_n d_wr d_frc d_rs_rep
 + d_rs15 d_rs14 d_rs13 d_rs12 d_rs11 d_rs10 d_rs9 d_rs8 d_rs7 d_rs6 d_rs5 d_rs4 d_rs3 d_rs2 d_rs1 d_rs0]
 + [s_grst_n s_grst_rep_n s_crst_n s_srst_n s_sh_n s_wr s_frc s_rs_rep
 + s_rs15 s_rs14 s_rs13 s_rs12 s_rs11 s_rs10 s_rs9 s_rs8 s_rs7 s_rs6 s_rs5 s_rs4 s_rs3 s_rs2 s_rs1 s_rs0] d2a_h
-alow [d_boost d_arm_n d_cmp_en d_eval d_clr d_ld d_ld_rep d_sel d_smp d_flag_en d_code4 d_code3 d_code2 d_code1 d_code0
+alow [d_wake d_boost d_arm_n d_cmp_en d_eval d_clr d_ld d_ld_rep d_sel d_smp d_flag_en d_code4 d_code3 d_code2 d_code1 d_code0
 + d_trim_done d_mvalid d_exp1 d_exp0 d_row3 d_row2 d_row1 d_row0]
-+ [s_boost s_arm_n s_cmp_en s_eval s_clr s_ld s_ld_rep s_sel s_smp s_flag_en s_code4 s_code3 s_code2 s_code1 s_code0
++ [s_wake s_boost s_arm_n s_cmp_en s_eval s_clr s_ld s_ld_rep s_sel s_smp s_flag_en s_code4 s_code3 s_code2 s_code1 s_code0
 + trim_done mvalid exp1 exp0 row3 row2 row1 row0] d2a_l
 
 * array lines span the column, row lines one pixel
@@ -58,6 +58,7 @@ xl_rs12 s_rs12 rs12 line c=10f
 xl_rs13 s_rs13 rs13 line c=10f
 xl_rs14 s_rs14 rs14 line c=10f
 xl_rs15 s_rs15 rs15 line c=10f
+xl_wake s_wake wake line c=10f
 xl_boost s_boost boost line c=10f
 xl_arm s_arm_n arm_n line c=80f
 xl_cmp s_cmp_en cmp_en line c=80f
@@ -76,7 +77,7 @@ xl_code0 s_code0 code0 line c=10f
 
 * the column, its output loaded by the next stage
 xdut pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 vout flag vrail col col_rep pd_rep
-+ boost grst_n grst_rep_n arm_n crst_n cmp_en eval srst_n sh_n wr clr frc rs_rep
++ wake boost grst_n grst_rep_n arm_n crst_n cmp_en eval srst_n sh_n wr clr frc rs_rep
 + rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15
 + ld ld_rep sel smp flag_en code4 code3 code2 code1 code0 ibias vref vdd vddh 0 column
 cnext vout 0 50f

@@ -11,6 +11,7 @@ molsnap column power at a 100 kHz row rate
 .param rows_start={2u+2*row}
 .param rows_end={2u+6*row}
 .param boost_start={rows_end+2u}
+.param wake_start={boost_start-1u}
 .param boost_end={boost_start+7u}
 .param stop={2u+7*row}
 
@@ -73,7 +74,7 @@ ipd15 pd15 0 {light}
 * column blocks
 xload col col_rep ld ld_rep ibias nbias load_vdd vss column_load
 xsample col col_rep sel smp flag_en vout flag sample_vdd vss sample_hold
-xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n dac_vdd dac_vddh vss trim_dac
+xtrim code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n dac_vdd dac_vddh vss trim_dac
 cvout vout vss 50f $ next stage
 cflag flag vss 5f $ a logic input and its wire
 
@@ -129,7 +130,9 @@ xl_ld ld_drive ld line c=10f
 vsmp smp_drive 0 pulse(0 {vdd} 2u {edge} {edge} {row-1u-edge} {row})
 xl_smp smp_drive smp line c=10f
 
-* one check
+* one check, the rail woken a cycle ahead of the boost
+vwake wake_drive 0 pwl(0 0 {boost_start-1u} 0 {boost_start-1u+edge} {vdd} {boost_start+5u} {vdd} {boost_start+5u+edge} 0)
+xl_wake wake_drive wake line c=10f
 vboost boost_drive 0 pwl(0 0 {boost_start} 0 {boost_start+edge} {vdd} {boost_start+5u} {vdd} {boost_start+5u+edge} 0)
 xl_boost boost_drive boost line c=10f
 vcmp_en cmp_en_drive 0 pwl(0 0 {boost_start+2u} 0 {boost_start+2u+edge} {vdd} {boost_start+5u} {vdd} {boost_start+5u+edge} 0)
@@ -139,7 +142,8 @@ xl_eval eval_drive eval line c=80f
 
 .option method=gear reltol=1e-4
 
-.csparam rows_start={rows_start} rows_end={rows_end} boost_start={boost_start} boost_end={boost_end} stop={stop}
+.csparam rows_start={rows_start} rows_end={rows_end} wake_start={wake_start} boost_start={boost_start} boost_end={boost_end}
+.csparam stop={stop}
 .csparam frame_time={frame_time}
 
 .control
@@ -163,10 +167,10 @@ foreach part dac_vdd dac_vddh load_vdd bias sample follower
   let missed = missed + (average_{$part} eq 1e30)
 end
 
-* one boost is simulated, and its energy above the idle draw is counted three times per 33.3 ms frame
+* one wake and boost is simulated, and its energy above the idle draw is counted three times per 33.3 ms frame
 * in place of a whole frame
 let boost_energy = 1e30
-meas tran boost_energy integ power_dac from=$&boost_start to=$&boost_end
+meas tran boost_energy integ power_dac from=$&wake_start to=$&boost_end
 let missed = missed + (boost_energy eq 1e30)
 
 * latches after eval, cleared in the dark pixel and still calling for reset in the lit one
@@ -188,7 +192,7 @@ if (dark_q gt supply/2) or (bright_q lt supply/2)
 end
 
 let dac_idle = average_dac_vdd + average_dac_vddh
-let boost_extra = boost_energy - dac_idle*(boost_end - boost_start)
+let boost_extra = boost_energy - dac_idle*(boost_end - wake_start)
 let boost_uw = 1e6*3*boost_extra/frame_time
 let dac_vdd_uw = 1e6*average_dac_vdd
 let dac_vddh_uw = 1e6*average_dac_vddh

@@ -50,7 +50,7 @@ xl_code4 s_code4 code4 line c=10f
 * column blocks at middle code, loads off
 * col0 and col1 each take one leg of the load, as the tile spans two columns
 xload col0 col1 s_low s_low ibias nbias vdd vss column_load
-xtrim code4 s_low s_low s_low s_low s_low cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
+xtrim code4 s_low s_low s_low s_low s_low s_low cmp_en vrail cmp_en_n vdd vddh vss trim_dac
 ccol0 col0 vss 0.3p $ sixteen pixels and the column wire
 ccol1 col1 vss 0.3p $ sixteen pixels and the column wire
 

@@ -44,6 +44,7 @@ vld s_ld 0 pwl(0 0 38u 0 38.003u {vdd} 198u {vdd} 198.003u 0
 + 16537u 0 16537.003u {vdd} 16553u {vdd} 16553.003u 0)
 
 * check 1 and its flag readout
+vwake s_wake 0 pwl(0 0 16530u 0 16530.003u {vdd} 16536u {vdd} 16536.003u 0)
 vboost s_boost 0 pwl(0 0 16531u 0 16531.003u {vdd} 16536u {vdd} 16536.003u 0)
 vsrst s_srst_n 0 pwl(0 {vddh} 32u {vddh} 32.003u 0 33u 0 33.003u {vddh}
 + 16532u {vddh} 16532.003u 0 16533u 0 16533.003u {vddh})
@@ -77,12 +78,13 @@ xl_wr_uncleared s_wr_uncleared wr_uncleared line c=80f
 xl_clr_uncleared s_clr_uncleared clr_uncleared line c=80f
 xl_rs s_rs rs line c=10f
 xl_ld s_ld ld line c=10f
+xl_wake s_wake wake line c=10f
 xl_boost s_boost boost line c=10f
 xl_code4 s_code4 code4 line c=10f
 
 * rail at middle code and one load leg for each pixel's column
 xload col_cleared col_uncleared ld ld ibias nbias vdd vss column_load
-xtrim code4 s_low s_low s_low s_low boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
+xtrim code4 s_low s_low s_low s_low wake boost cmp_en vrail cmp_en_n vdd vddh vss trim_dac
 ccol_cleared col_cleared vss 0.3p $ sixteen pixels and the column wire
 ccol_uncleared col_uncleared vss 0.3p $ sixteen pixels and the column wire
 

@@ -12,7 +12,7 @@ BLOCKS = {
     "pixel": [f"xdut.xpix{p}" for p in range(16)] + ["xdut.xreplica.xpixel"],
     "trim_dac": ["xdut.xtrim"],
 }
-DRIVEN = {"arm_n", "eval", "clr", "cmp_en", "code0", "code1", "code2", "code3", "code4", "boost", "nbias"}
+DRIVEN = {"arm_n", "eval", "clr", "cmp_en", "code0", "code1", "code2", "code3", "code4", "boost", "wake"}
 
 
 class NetlistError(Exception):

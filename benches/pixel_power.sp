@@ -43,7 +43,7 @@ ccol_rep col_rep vss 10f $ replica line as in the column
 xl_ld_rep logic_low ld_rep line c=10f
 
 * rail at code 16
-xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
+xtrim code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n vdd vddh vss trim_dac
 crail vrail vss 50f $ rail wire as in the column
 crail_n cmp_en_n vss 50f $ header line wire as in the column
 vlogic_high logic_high 0 {vdd}
@@ -76,6 +76,11 @@ vsrst_n srst_n_drive 0 pwl(0 {vddh}
 xl_srst_n srst_n_drive srst_n line c=80f
 
 * checks
+vwake wake_drive 0 pwl(0 0
++ {check1-1u} 0 {check1-1u+edge} {vdd} {check1+5u} {vdd} {check1+5u+edge} 0
++ {check2-1u} 0 {check2-1u+edge} {vdd} {check2+5u} {vdd} {check2+5u+edge} 0
++ {check3-1u} 0 {check3-1u+edge} {vdd} {check3+5u} {vdd} {check3+5u+edge} 0)
+xl_wake wake_drive wake line c=10f
 vboost boost_drive 0 pwl(0 0
 + {check1} 0 {check1+edge} {vdd} {check1+5u} {vdd} {check1+5u+edge} 0
 + {check2} 0 {check2+edge} {vdd} {check2+5u} {vdd} {check2+5u+edge} 0

@@ -46,7 +46,7 @@ ccol_next col_next vss 50f $ as col
 * column blocks, rail at code 16
 xload col col_rep ld ld_rep ibias nbias vdd vss column_load
 xsample col col_rep sel smp flag_en vout flag vdd vss sample_hold
-xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
+xtrim code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n vdd vddh vss trim_dac
 cvout vout vss 50f $ next stage
 cflag flag vss 5f $ a logic input and its wire
 
@@ -71,6 +71,7 @@ xl_code3 logic_low code3 line c=10f
 xl_code2 logic_low code2 line c=10f
 xl_code1 logic_low code1 line c=10f
 xl_code0 logic_low code0 line c=10f
+xl_wake logic_low wake line c=10f
 xl_boost logic_low boost line c=10f
 xl_cmp_en logic_low cmp_en line c=80f
 xl_eval logic_low eval line c=80f

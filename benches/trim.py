@@ -48,6 +48,7 @@ rdrive in out 2k
 cline out 0 {{c}}
 .ends line
 {codes}
+vwake s_wake 0 pwl(0 0 0.2u 0 0.203u {{vdd}})
 vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {{vdd}})
 vfrc s_frc 0 pwl(0 0 3u 0 3.003u {{vddh}} 4u {{vddh}} 4.003u 0)
 varm s_arm_n 0 pwl(0 {{vdd}} 4u {{vdd}} 4.003u 0 5u 0 5.003u {{vdd}})
@@ -56,6 +57,7 @@ vcmp s_cmp_en 0 pwl(0 0 5u 0 5.003u {{vdd}} 8u {{vdd}} 8.003u 0)
 veval s_eval 0 pwl(0 0 6u 0 6.003u {{vdd}} 7u {{vdd}} 7.003u 0)
 vlow s_low 0 0
 vhigh s_high 0 {{vddh}}
+xl_wake s_wake wake line c=10f
 xl_boost s_boost boost line c=10f
 xl_frc s_frc frc line c=10f
 xl_arm s_arm_n arm_n line c=80f
@@ -63,7 +65,7 @@ xl_srst s_srst_n srst_n line c=80f
 xl_cmp s_cmp_en cmp_en line c=80f
 xl_eval s_eval eval line c=80f
 xload col col_rep s_low s_low ibias nbias vdd 0 column_load
-xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh 0 trim_dac
+xtrim code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n vdd vddh 0 trim_dac
 crail vrail 0 50f
 xreplica pd_rep col_rep s_high s_high arm_n cmp_en cmp_en_n eval srst_n s_high s_low s_low s_low frc vref vdd vddh vrail 0 replica
 .control

@@ -21,6 +21,7 @@ rforce_replica level_replica vref_replica 10k
 * one search step: force, release, arm, wake, evaluate
 * both integrating nodes float from 1.5 us before the wake, as in a frame, and the trip is the level
 * that each holds just before the wake
+vwake s_wake 0 pwl(0 0 0.2u 0 0.203u {vdd})
 vboost s_boost 0 pwl(0 0 0.5u 0 0.503u {vdd})
 vfrc s_frc 0 pwl(0 0 0.5u 0 0.503u {vddh} 3.5u {vddh} 3.503u 0)
 varm s_arm_n 0 pwl(0 {vdd} 3u {vdd} 3.003u 0 4u 0 4.003u {vdd})
@@ -29,6 +30,7 @@ veval s_eval 0 pwl(0 0 6u 0 6.003u {vdd} 7u {vdd} 7.003u 0)
 vcode4 s_code4 0 {vdd}
 vlow s_low 0 0
 vhigh s_high 0 {vddh}
+xl_wake s_wake wake line c=10f
 xl_boost s_boost boost line c=10f
 xl_frc s_frc frc line c=10f
 xl_arm s_arm_n arm_n line c=80f
@@ -38,7 +40,7 @@ xl_code4 s_code4 code4 line c=10f
 
 * rail and bias as in the column, middle code
 xload col col_rep s_low s_low ibias nbias vdd 0 column_load
-xtrim code4 s_low s_low s_low s_low boost cmp_en nbias vrail cmp_en_n vdd vddh 0 trim_dac
+xtrim code4 s_low s_low s_low s_low wake boost cmp_en vrail cmp_en_n vdd vddh 0 trim_dac
 crail vrail 0 50f
 
 * pixel with a force switch equal to the replica's, and the replica

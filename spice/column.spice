@@ -1,7 +1,7 @@
 * molsnap column slice: sixteen pixels, the replica and the column blocks
 
 .subckt column pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8 pd9 pd10 pd11 pd12 pd13 pd14 pd15 vout flag vrail col col_rep pd_rep
-+ boost grst_n grst_rep_n arm_n crst_n cmp_en eval srst_n sh_n wr clr frc rs_rep rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15
++ wake boost grst_n grst_rep_n arm_n crst_n cmp_en eval srst_n sh_n wr clr frc rs_rep rs0 rs1 rs2 rs3 rs4 rs5 rs6 rs7 rs8 rs9 rs10 rs11 rs12 rs13 rs14 rs15
 + ld ld_rep sel smp flag_en code4 code3 code2 code1 code0 ibias vref vdd vddh vss
 
 * pixel array
@@ -28,7 +28,7 @@ xreplica pd_rep col_rep grst_rep_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n
 * column blocks
 xload col col_rep ld ld_rep ibias nbias vdd vss column_load
 xsample col col_rep sel smp flag_en vout flag vdd vss sample_hold
-xtrim code4 code3 code2 code1 code0 boost cmp_en nbias vrail cmp_en_n vdd vddh vss trim_dac
+xtrim code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n vdd vddh vss trim_dac
 
 * estimated wire loads, 256 um of metal 2 at 0.2 fF/um
 ccol col vss 50f
