@@ -201,8 +201,11 @@ the architecture, so they are reviewed in the same way. A run named here is a be
    * - R3.5
      - moderate
      - The rail buffer's idle bias and string burn 5.9 uW all the time, and the boost edges kick nbias.
-     - Not built yet: power-down outside the boost and the buffer's own reference are open.
-     - none yet (pending row column_power_down)
+     - The string, the reference and the follower's bias conduct only from wake, a cycle ahead of boost, to
+       the end of the check, and the rail is parked at vdd between checks. The buffer's reference is its own
+       diode and rppd from vddh. The boost current is set by the droop row, because the 77 to 88 fC wake
+       charge needs under 2 uA.
+     - dac (idle_uw, overshoot_mv, settle_boost_us, settle_code_us, lv_margin_mv), column_power, check_edge
    * - R3.6
      - serious
      - Benches easier than their rows.

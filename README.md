@@ -12,8 +12,11 @@ Each pixel compares its integrating node on the gate of a thick-oxide PMOS whose
 rail drives during a check, against a starved pull-down, so a check exchanges no charge with pd and the rail
 sets the trip with a sensitivity of one. A thin-oxide latch holds the decision and drives the conditional
 reset and the flag write. The replica decides the same way with its pd released from vref before the wake.
-No block is self-biased: the column load and the rail buffer mirror the 0.25 uA ibias that the bench
-supplies, so no start-up circuit is needed.
+The column load mirrors the 0.25 uA ibias that the bench supplies. The rail buffer has its own reference, a
+diode and an rppd from vddh, and it conducts only from wake, asserted a cycle ahead of boost, to the end of a
+check. Between checks the string is open at its foot and the rail is parked at vdd, so the DAC draws about
+1 nW at tt. The reference has a single operating point, so no block is self-biased and no start-up circuit is
+needed.
 
 ```
   pd[15:0] (photocurrents)                     vref
