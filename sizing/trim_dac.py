@@ -36,10 +36,10 @@ SEGMENTS = 32
 MIDDLE_CODE = 16
 RESISTOR_WIDTH = 1.0
 
-# tap 16 is placed with benches/dac.sp, because the tables do not hold the follower's offset with
-# its well at vddh. 0.462 V keeps every code's rail within 5 mV of the levels the trim was set up
-# for, 1.107 to 1.425 V at tt, 1.100 to 1.381 V at slow and 1.107 to 1.452 V at fast.
-MIDDLE_TAP = 0.462
+# tap 16 is placed with the trim bench, because the tables do not hold the follower's offset with
+# its well at vddh nor the comparator's trip. 0.481 V puts the replica's trip at code 16 on vdd/2 at
+# tt (untrimmed_mv), so the search lands on its middle code.
+MIDDLE_TAP = 0.481
 
 # half of the bottom resistor is rppd. rhigh rises by a third at slow and falls by a third at fast,
 # rppd by a tenth, so the taps fall at slow and rise at fast by the part of the follower's offset
@@ -61,7 +61,9 @@ SOURCE_GM_ID = 16
 # current or the taps at a 1.08 V gate
 ENABLE_WIDTH = 4.0
 FOOT_WIDTH = 10.0
-PARK_WIDTH = 1.0
+# the park's well sits at vddh, so with vdd 1.08 V and vddh 1.95 V a 1 um park gave about 76 kohm and
+# the search's operating point did not converge. 4 um holds the rail there as firmly as 1 um at tt.
+PARK_WIDTH = 4.0
 
 HEADER_LOAD = 40e-15
 HEADER_DELAY = 1.5e-9
