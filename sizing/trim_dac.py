@@ -37,9 +37,9 @@ MIDDLE_CODE = 16
 RESISTOR_WIDTH = 1.0
 
 # tap 16 is placed with the trim bench, because the tables do not hold the follower's offset with
-# its well at vddh nor the comparator's trip. 0.481 V puts the replica's trip at code 16 on vdd/2 at
-# tt (untrimmed_mv), so the search lands on its middle code.
-MIDDLE_TAP = 0.481
+# its well at vddh nor the comparator's trip. At 0.484 V the replica's trip at the trimmed code lies
+# within 3 mV of vdd/2 at tt, slow and fast, which split the 9 to 11 mV step between them.
+MIDDLE_TAP = 0.484
 
 # half of the bottom resistor is rppd. rhigh rises by a third at slow and falls by a third at fast,
 # rppd by a tenth, so the taps fall at slow and rise at fast by the part of the follower's offset

@@ -13,7 +13,7 @@ xinv4n code4_n code4 vss vss sg13_lv_nmos w=0.15u l=0.13u $ minimal, charges its
 xinv4p code4_n code4 vdd vdd sg13_lv_pmos w=0.30u l=0.13u $ minimal, twice the nmos width
 
 * string
-xtop vdd tap32 vss rhigh w=1.00u l=83.80u $ holds the taps at 0.26 to 0.69 V at tt, 0.8 V below the rail, same width as the segments so the ratio holds over process
+xtop vdd tap32 vss rhigh w=1.00u l=83.29u $ holds the taps at 0.26 to 0.69 V at tt, 0.8 V below the rail, same width as the segments so the ratio holds over process
 xseg31 tap32 tap31 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
 xseg30 tap31 tap30 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
 xseg29 tap30 tap29 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
@@ -46,8 +46,8 @@ xseg3 tap4 tap3 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and
 xseg2 tap3 tap2 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
 xseg1 tap2 tap1 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
 xseg0 tap1 tap0 vss rhigh w=1.00u l=2.25u $ 3.49 kohm, 13.9 mV a tap at 4 uA and a 10.1 mV rail step through the follower gain of 0.724
-xbottom tap0 base vss rhigh w=1.00u l=21.41u $ lifts tap 0 to 0.26 V with the rppd below
-xbottom_rppd base foot vss rppd w=1.00u l=126.58u $ rppd drifts a third as much as rhigh over the corners, so half the bottom in rppd tilts the taps against the follower's drift
+xbottom tap0 base vss rhigh w=1.00u l=21.66u $ lifts tap 0 to 0.26 V with the rppd below
+xbottom_rppd base foot vss rppd w=1.00u l=128.06u $ rppd drifts a third as much as rhigh over the corners, so half the bottom in rppd tilts the taps against the follower's drift
 
 * tree level 0
 xsw0_0n tap0 code0_n mux1_0 vss sg13_lv_nmos w=1.32u l=0.13u $ five in series stay under 30 kohm so a wake kick on the follower gate fades fast

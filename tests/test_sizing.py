@@ -165,8 +165,8 @@ def test_trim_dac_string_places_the_taps(printed):
     total = bottom + 32 * segment + rhigh_ohms(size["xtop"]["l"])
     assert all(size[f"xseg{k}"] == size["xseg0"] for k in range(32))
     assert total == pytest.approx(0.3e6, rel=0.01)
-    # tap 16 at 0.481 V and 13.9 mV a tap, the 10.1 mV rail step over the follower's gain of 0.724
-    assert 1.2 * (bottom + 16 * segment) / total == pytest.approx(0.481, abs=1e-3)
+    # tap 16 at 0.484 V and 13.9 mV a tap, the 10.1 mV rail step over the follower's gain of 0.724
+    assert 1.2 * (bottom + 16 * segment) / total == pytest.approx(0.484, abs=1e-3)
     assert 1.2 * segment / total == pytest.approx(13.95e-3, rel=0.01)
     assert rppd / bottom == pytest.approx(0.507, abs=0.005)
 
