@@ -23,12 +23,12 @@ The string runs only while the rail is awake, so it carries 4 uA instead of 1 uA
 
 | Corner | Settling after the boost | Settling after a code step | Overshoot at the boost | Droop |
 |---|---|---|---|---|
-| tt | 0.25 us (0.55 us before) | 0.33 us (1.20 us) | 46 mV | 1.12 mV (1.50 mV) |
-| slow | 0.54 us (0.68 us) | 0.83 us (1.83 us) | 55 mV | 1.37 mV (1.70 mV) |
+| tt | 0.24 us (0.55 us before) | 0.33 us (1.20 us) | 48 mV | 1.13 mV (1.50 mV) |
+| slow | 0.47 us (0.68 us) | 0.75 us (1.83 us) | 57 mV | 1.37 mV (1.70 mV) |
 | fast | 0.16 us | 0.22 us | 40 mV | 0.97 mV |
 
-The figures are from `signoff sim signoff/column.toml dac` at each corner. The earlier design did not print its overshoot.
+The figures are from `signoff sim signoff/column.toml dac` at each corner with the 4 um park (trim_dac-park.md). The earlier design did not print its overshoot.
 
 ## Failure on code changes while asleep
 
-The first run of the sleeping DAC left the thin-oxide margin at -23 mV at tt and -34 mV at fast (mux3_2 at 1.32 V, mux1_11 at 1.45 V). The bench changed the code in the middle of a sleep. With every tree node at vdd only the PMOS halves of the transmission gates conduct, so the switches' gate charge is not cancelled and lifts the tree about 0.12 V past vdd. The logic changes the code only while the rail is awake, and its last search step lands at the edge where the rail sleeps, while the taps are still low. The bench now changes its codes at those sleep edges, and the least margin is 59 mV at tt, 51 mV at slow and 52 mV at fast. A logic change that moves the code during a sleep would break this, and the dac bench's lv_margin_mv row catches it.
+The first run of the sleeping DAC left the thin-oxide margin at -23 mV at tt and -34 mV at fast (mux3_2 at 1.32 V, mux1_11 at 1.45 V). The bench changed the code in the middle of a sleep. With every tree node at vdd only the PMOS halves of the transmission gates conduct, so the switches' gate charge is not cancelled and lifts the tree about 0.12 V past vdd. The logic changes the code only while the rail is awake, and its last search step lands at the edge where the rail sleeps, while the taps are still low. The bench now changes its codes at those sleep edges, and the least margin is 59 mV at tt, 35 mV at slow and 52 mV at fast, all on the code complements. A logic change that moves the code during a sleep would break this, and the dac bench's lv_margin_mv row catches it.
