@@ -87,8 +87,9 @@ def contact(drawing, x, y, along="y"):
 class Strip:
     """A row of transistors that share diffusion, drawn along u with its width along v."""
 
-    def __init__(self, name, width, items, pmos=False, thick=True):
+    def __init__(self, name, width, items, pmos=False, thick=True, narrow=False):
         self.name, self.width, self.items, self.pmos, self.thick = name, width, items, pmos, thick
+        self.narrow = narrow
         self.dogbone = width < 0.3
 
     def length(self):
@@ -154,8 +155,8 @@ class Strip:
                 drawing.terminals.setdefault(item[1], []).append((self.name, "d", at(cu, sum(centres) / len(centres))))
             elif item[0] == "g":
                 _, length, net, side, *shift = item
-                short = length < 0.3
-                reach = 0.30 if short else 0.22
+                short = length < 0.3 or self.narrow
+                reach = 0.30 if length < 0.3 else 0.22
                 low, high = bottom - 0.18, top + 0.18
                 gc = u + length / 2 + (shift[0] if shift else 0.0)
                 if side == "+":
@@ -163,11 +164,13 @@ class Strip:
                     high = cv + 0.15
                     if short:
                         box("poly", gc - 0.15, top + 0.07, gc + 0.15, high)
+                        high = top + 0.18 if self.narrow else high
                 elif side == "-":
                     cv = bottom - reach
                     low = cv - 0.15
                     if short:
                         box("poly", gc - 0.15, low, gc + 0.15, bottom - 0.07)
+                        low = bottom - 0.18 if self.narrow else low
                 box("poly", u, low, u + length, high)
                 if side:
                     x, y = at(gc, cv)
@@ -396,6 +399,11 @@ def wiring(d):
     wire("m2", [(10.45, 9.07), (10.45, 4.52), (10.14, 4.52)])
     d.stack(10.14, 4.52, 2, along="x")
 
+    # vss Metal2 between clrm and the cs run to the flag write, on the capacitor's own vss contacts
+    for x in (9.45, 10.83):
+        d.via(1, x, 3.97, "y", "y")
+    wire("m2", [(9.45, 3.97), (11.1, 3.97)])
+
     # latch
     wire("m1", [(10.45, 8.56), (11.405, 8.56)])
     for x, y in ((11.405, 8.62), (14.145, 8.62), (14.145, 9.81), (11.775, 10.53), (13.775, 10.53)):
@@ -534,10 +542,12 @@ def pixel():
     d.box("tgo", 8.9, 0.9, PITCH, 4.1)
     Strip("sensen", 0.3, [("d", "out1"), ("g", 0.45, "pdx", "+"), ("d", "vss")]).draw(d, 10.8, 6.9)
     Strip("out1c", 1.0, [("d", "vss"), ("g", 2.0, "out1", "+"), ("d", "vss")]).draw(d, 9.3, 5.1)
-    Strip("clrmc", 1.0, [("d", "vss"), ("g", 1.0, "clrm", "+"), ("d", "vss")]).draw(d, 9.3, 3.3)
+    # the follower and clrmc gates carry only a contact-wide head beyond their end caps, because their
+    # full-width poly ends faced each other 0.19 um apart and put cs onto clrm
+    Strip("clrmc", 1.0, [("d", "vss"), ("g", 1.0, "clrm", "+"), ("d", "vss")], narrow=True).draw(d, 9.3, 3.3)
     Strip("flag", 0.3, [("d", "cs"), ("g", 1.0, "wr", "+", -0.185), ("d", "fw"), ("g", 0.45, "q", "+"), ("d", "vss"),
                         ("g", 0.45, "clr", "+"), ("d", "fw")]).draw(d, 11.4, 3.3)
-    Strip("follower", 1.36, [("d", "vddh"), ("g", 1.0, "cs", "+"), ("d", "sf")]).draw(d, 9.3, 1.2)
+    Strip("follower", 1.36, [("d", "vddh"), ("g", 1.0, "cs", "+"), ("d", "sf")], narrow=True).draw(d, 9.3, 1.2)
     Strip("select", 3.71, [("d", "sf"), ("g", 0.45, "rs", "-"), ("d", "col")]).draw(d, 11.6, 1.2, vertical=True)
 
     # substrate ties along the outer edges
