@@ -41,3 +41,5 @@ Couplings to signal nets in the extracted pixel (fF), before and after:
 What remains on pd is mostly inside the devices that touch it. cmp_rail (0.27 fF) comes from the comparator input, whose gate and contacts sit 0.15 um apart. The rest of cs to sh_n is the shutter's own 2 um gate beside the cs contact, Of the other lines that switch while cs holds a value, clrm (0.20 fF) runs on Metal2 under the cs line from y = 4.5 to 9.1 um, and clr, eval and wr add 0.14, 0.13 and 0.08 fF. Note that pd's run along the top edge is kept on Metal1, because on Metal2 it passed closer to the full-height Metal3 lines and raised pd to qb and cs.
 
 A latch clear lifted pd by about 8 mV, because qb rises by 1.2 V and carried 0.255 fF of wiring to pd (about 37 fF in all). Magic's sidewall term falls only as 1/d out to 8 um, so most of it came from qb's Metal2 crossing at y = 13.06 um, which ran 1 um above pd's Metal2 to the input gate and under pd's Metal3 riser. qb now crosses the riser on Metal1 from x = 6.6 to 9.4 um. A vss Metal2 plate over that crossing, a vss Metal1 line above it at y = 13.45 um and vss Metal2 and Metal3 lines at y = 12.55 um between the two runs are tied to the vss Metal3 at x = 8.61 um. This took pd to qb from 0.255 to 0.060 fF and added about 0.6 fF to vss on pd and 0.9 fF on qb. Of the rest, 0.032 fF is the reset device's own qb gate and contact beside pd's drain and the Metal1 along the top edge, which no shield can reach without moving that strip. Probing was done by cutting one via at a time and extracting the flattened cell with Magic, which reports the cut-off piece as a node of its own.
+
+The replica's clrm left its supply range by 108 mV at tt, because cs swings to vddh at every search step and held 0.20 fF of wiring to clrm. Probing showed that about half of it was not the Metal2 run under the cs line. The follower gate and the clrmc gate both had full-width poly ends 0.19 um apart, and cs's Metal2 to the flag write ran parallel to clrm's Metal2 at the clrmc contact. Both gates now carry only a contact-wide head beyond their 0.18 um end caps, and a vss Metal2 line at y = 3.97 um on clrmc's own vss contacts lies between the two Metal2 runs. This took clrm to cs from 0.202 to 0.155 fF and clrm to out1 from 0.197 to 0.180 fF, with q and clr unchanged. Moving clrm's run to x = 10.82 um under a vss Metal3 line left 0.14 to 0.19 fF to cs, because Magic's coupling falls only slowly across the 0.2 um gap to the cs line, and it raised clrm to q to 0.165 fF and clrm to pdx to 0.19 fF, so the run stays under cs for now.
