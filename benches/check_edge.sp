@@ -7,27 +7,46 @@ molsnap check edge: the search, then check 1 with eight pixels 15 mV below the t
 .model ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/column_control"]
 
 * bench fixtures hold pd at its level until one cycle before the check's boost
+* each is an hv transmission gate released by 0.3 us ramps, so that the channel charge leaves through the
+* level's source and the two overlaps cancel; a lone nmos released in 3 ns left pd 7.7 mV below its level
 vbelow below_src 0 {vdd/2 - 0.015}
 vabove above_src 0 {vdd/2 + 0.015}
 rbelow below_src level_below 1k
 rabove above_src level_above 1k
-vfix fix 0 pwl(0 0 50u 0 50.003u {vddh} 166.5u {vddh} 166.503u 0)
+vfix fix 0 pwl(0 0 50u 0 50.3u {vddh} 166.2u {vddh} 166.5u 0)
+vfixn fix_n 0 pwl(0 {vddh} 50u {vddh} 50.3u 0 166.2u 0 166.5u {vddh})
 xforce0 pd0 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep0 pd0 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce1 pd1 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep1 pd1 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce2 pd2 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep2 pd2 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce3 pd3 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep3 pd3 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce4 pd4 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep4 pd4 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce5 pd5 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep5 pd5 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce6 pd6 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep6 pd6 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce7 pd7 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep7 pd7 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce8 pd8 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep8 pd8 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce9 pd9 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep9 pd9 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce10 pd10 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep10 pd10 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce11 pd11 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep11 pd11 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce12 pd12 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep12 pd12 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce13 pd13 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep13 pd13 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce14 pd14 fix level_below 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep14 pd14 fix_n level_below vddh sg13_hv_pmos w=0.3u l=0.45u
 xforce15 pd15 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
+xforcep15 pd15 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 
 .control
 tran 10n 174u 0 50n

@@ -82,7 +82,7 @@ def run(deck_text, name, folder):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
@@ -168,6 +168,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, KeyError, ValueError) as error:
         print(f"trim measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

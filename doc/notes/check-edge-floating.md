@@ -16,3 +16,10 @@ from pd through pdx, but while cmp_rail is at the rail its input's well lifts a 
 for the length of the check. The search now ends frc a whole cycle before each wake (note "Column control
 logic"), so the replica decides with a floating pd and the trim cancels the lift. The pending row
 check_edge_decisions still records the figure measured with the clamp.
+
+On the extracted pixel with the sleeping rail DAC, check_edge at tt read all eight pixels above the target as
+below it, with the trim 7.1 mV above the target (trim bench, code 16). The bench's own fixture was most of
+the cause. Each pixel was held by a lone hv NMOS whose gate fell in 3 ns, and its channel charge and overlap
+left pd 7.7 mV below the set level, so the pixels meant to sit 15 mV above the target sat 7.3 mV above it,
+inside the trim's tolerance. Each fixture is now an hv transmission gate whose gates ramp over 0.3 us, so
+the channel charge leaves through the level's source and the two overlaps cancel.

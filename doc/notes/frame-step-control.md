@@ -69,3 +69,10 @@ Every row was run at tt unless stated, and compared with the 50 ns run of the co
 | xtrtol 20 | 22 % fewer iterations in the trim window, not checked on the figures |
 | 200 ns limit with chgtol 1e-13, optran and delay | lit run in 6.4 minutes, but lit levels moved up to 1.06 mV |
 | 200 ns limit with optran, delay and a breakpoint 50 ns before every clock edge | 30 % fewer points and 17 % fewer iterations in the dark run at fast, not checked on the figures |
+
+## Second maximum step
+
+In the clean-clone run of the merged sleeping rail DAC and drawn pixel, the dark frame at slow stopped with
+a time step too small at 6.502 us, on a register edge during the search. Until the device that returns the
+NaN is found, the bench runs a stopped frame once more at a 40 ns maximum step, which moves every time point
+after the operating point, and prints that it did. A run that stops at both steps fails the bench.
