@@ -108,6 +108,8 @@ Run the tests (measurement code, sizing, the d_cosim bridge order and the logic 
 | rtl | column_control with the trim search and the frame sequencer |
 | benches | ngspice decks for each group of rows, and the scripts that measure their waveforms |
 | sizing | gm/ID and delay sweeps and the script that sizes the blocks from them |
+| layout | the gdstk script that draws the pixel and the two by two tile, its picture and the coupling table of the extracted pixel |
+| crossings | the configuration of the crossing corners that `make crossings` runs outside CI |
 | signoff | column.toml and tile.toml, the locked limits files they include, and the pending list |
 | tests | tests of the measurement and sizing code, the logic testbench, test cases |
 | doc | the design review, design notes |
