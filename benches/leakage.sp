@@ -91,13 +91,19 @@ ccol_uncleared col_uncleared vss 0.3p $ sixteen pixels and the column wire
 xcleared pd_cleared col_cleared grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr_cleared clr_cleared rs vdd vddh vrail vss pixel
 xuncleared pd_uncleared col_uncleared grst_n crst_n arm_n cmp_en cmp_en_n eval srst_n sh_n wr_uncleared clr_uncleared rs vdd vddh vrail vss pixel
 
+* x1 is the shutter of the extracted pixel, where Magic writes it first; a layout that renames it stops the
+* deck. Cs is read from a cap_cmim of the same size, to which the 5.6 fF of wiring that the extraction gives
+* cs is added.
+xcs_reference cs_reference 0 cap_cmim w=7.47u l=7.47u
+vcs_reference cs_reference 0 0
+
 .control
 save pd_cleared pd_uncleared v(xcleared.cs) v(xuncleared.cs)
-save @n.xcleared.xshut.nsg13_hv_pmos[ids] @n.xuncleared.xshut.nsg13_hv_pmos[ids]
+save @n.xcleared.x1.nsg13_hv_pmos[ids] @n.xuncleared.x1.nsg13_hv_pmos[ids]
 tran 10n 24782u 0 2u
 
-let through_cleared = integ(@n.xcleared.xshut.nsg13_hv_pmos[ids])
-let through_uncleared = integ(@n.xuncleared.xshut.nsg13_hv_pmos[ids])
+let through_cleared = integ(@n.xcleared.x1.nsg13_hv_pmos[ids])
+let through_uncleared = integ(@n.xuncleared.x1.nsg13_hv_pmos[ids])
 
 * capacitance of pd from the known charges
 meas tran before1_cleared find v(pd_cleared) at=241.9u
@@ -142,7 +148,7 @@ meas tran shutter_release find through_cleared at=16537.1u
 meas tran shutter_next find through_cleared at=24781u
 meas tran cleared_cs find v(xcleared.cs) at=16554.1u
 meas tran next_cs find v(xcleared.cs) at=24781u
-let cs_cap = @c.xcleared.xcs.c1[capacitance] + 1e-15
+let cs_cap = @c.xcs_reference.c1[capacitance] + 5.6e-15
 let pd_gain_fc = 1e15*abs(cpd_interval_cleared*(next_pd - release_pd) + dim*(24781e-6 - 16537.1e-6) + 2*charge)
 let shutter_gain_fc = 1e15*abs(shutter_next - shutter_release)
 let cs_loss_fc = 1e15*cs_cap*abs(cleared_cs - next_cs)

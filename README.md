@@ -43,10 +43,24 @@ needed.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone of the commit titled
+The table below still gives the figures of the last clean-clone `.ci/run` that finished, on the commit titled
 "Design review and note on the replica's release kick", with an empty HOME, on the schematic netlists of
-`spice/` (no block is drawn yet). Where a row runs at several corners the worst figure is given with its
-corner. Rows that are not met, and parts not yet built, are listed in `signoff/pending` with their reasons.
+`spice/` before the pixel and tile were drawn. Where a row runs at several corners the worst figure is given
+with its corner. Rows that are not met, and parts not yet built, are listed in `signoff/pending` with their
+reasons.
+
+Since then the pixel and tile are drawn and every bench simulates the extracted pixel (droop and settle the
+extracted tile), and the rail DAC sleeps between checks. The clean-clone run of the commit titled "README:
+layout and crossings folders" had, when this was written, finished tt and fast but not yet the slow corner.
+On the extracted pixel it gave: function 16 and saturation 0 at tt and fast, linearity 0.81 % (tt) and
+0.43 % (fast), lv_stress 89.3 mV (tt, the replica's clrm) and 47.8 mV (fast), windows exact, trim residual
+7.05 mV (tt, code 16), 2.91 mV (slow, code 17) and 7.56 mV (fast, code 11) in 37.3 cycles, check_edge 0
+wrong at tt and fast, check_lift 0.12 mV (tt) and 1.21 mV (fast), trip mismatch 8.3 mV sigma (30 samples),
+column power 3.45 uW and pixel power 1.32 nW at tt, storage droop 3.15 mV (fast), settling 1.28 mV (slow),
+readout gain error 0.024 % at most, rail overshoot 56 mV and settling 0.75 us at most (dac, slow), and the
+flow with no violation (setup slack 97.9 ns, hold slack 0.11 ns). The tile passes DRC and LVS and its
+droop is 2.94 mV at fast (tile_droop bench, run while working). The leakage bench could not read the
+shutter and Cs of the extracted pixel in that run, so its rows gave no value there.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|

@@ -35,3 +35,11 @@ must stay at vddh while pd can exceed vdd.
 The row stays unmet with the design's 0.354 fC. Meeting it needs the switches on pd to change kind, for
 example NMOS devices with their gates boosted above vddh, or a transfer that never lifts pd above vdd so
 that the wells can sit at vdd.
+
+## On the extracted pixel
+
+Once the leakage bench read the drawn pixel (the shutter as x1, Cs from a reference cap_cmim), it gave
+0.040 fC at fast, inside the row, with leakage_cs at 3.01 fC and the frame-start error at 0.003 mV (one
+run at fast while working). The same operating-point deck with the extracted devices' drain sizes and
+pre_layout=0 still gives 12.9 fA for one reset device alone, so the bench's figure and the split above
+disagree by about a factor of eight, and the cause is not understood. The row is judged on the bench.
