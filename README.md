@@ -60,7 +60,8 @@ column power 3.45 uW and pixel power 1.32 nW at tt, storage droop 3.15 mV (fast)
 readout gain error 0.024 % at most, rail overshoot 56 mV and settling 0.75 us at most (dac, slow), and the
 flow with no violation (setup slack 97.9 ns, hold slack 0.11 ns). The tile passes DRC and LVS and its
 droop is 2.94 mV at fast (tile_droop bench, run while working). The leakage bench could not read the
-shutter and Cs of the extracted pixel in that run, so its rows gave no value there.
+shutter and Cs of the extracted pixel in that run, so its rows gave no value there. With the deck mended,
+one run at fast while working gave pd 0.040 fC and Cs 3.01 fC over the check interval, both within their rows.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
