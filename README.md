@@ -51,14 +51,17 @@ reasons.
 
 Since then the pixel and tile are drawn and every bench simulates the extracted pixel (droop and settle the
 extracted tile), and the rail DAC sleeps between checks. The clean-clone run of the commit titled "README:
-layout and crossings folders" had, when this was written, finished tt and fast but not yet the slow corner.
-On the extracted pixel it gave: function 16 and saturation 0 at tt and fast, linearity 0.81 % (tt) and
+layout and crossings folders" finished its spec check in 4,515 s, with every row met at every corner except the
+leakage rows, whose deck could not yet read the extracted pixel. On the extracted pixel it gave (tt and
+fast here, slow below): function 16 and saturation 0 at tt and fast, linearity 0.81 % (tt) and
 0.43 % (fast), lv_stress 89.3 mV (tt, the replica's clrm) and 47.8 mV (fast), windows exact, trim residual
 7.05 mV (tt, code 16), 2.91 mV (slow, code 17) and 7.56 mV (fast, code 11) in 37.3 cycles, check_edge 0
 wrong at tt and fast, check_lift 0.12 mV (tt) and 1.21 mV (fast), trip mismatch 8.3 mV sigma (30 samples),
 column power 3.45 uW and pixel power 1.32 nW at tt, storage droop 3.15 mV (fast), settling 1.28 mV (slow),
 readout gain error 0.024 % at most, rail overshoot 56 mV and settling 0.75 us at most (dac, slow), and the
-flow with no violation (setup slack 97.9 ns, hold slack 0.11 ns). The tile passes DRC and LVS and its
+flow with no violation (setup slack 97.9 ns, hold slack 0.11 ns). At slow the frame gave function 16,
+saturation 0, linearity 1.24 % and lv_stress 96.0 mV (pixel 0's clrm), check_edge 0 wrong and check_lift
+0.12 mV. The tile passes DRC and LVS and its
 droop is 2.94 mV at fast (tile_droop bench, run while working). The leakage bench could not read the
 shutter and Cs of the extracted pixel in that run, so its rows gave no value there. With the deck mended,
 one run at fast while working gave pd 0.040 fC and Cs 3.01 fC over the check interval, both within their rows.
