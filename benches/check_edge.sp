@@ -49,6 +49,8 @@ xforce15 pd15 fix level_above 0 sg13_hv_nmos w=0.3u l=0.45u
 xforcep15 pd15 fix_n level_above vddh sg13_hv_pmos w=0.3u l=0.45u
 
 .control
+* XSPICE forces trtol to 1 and ignores the option, so the truncation tolerance is set here
+set xtrtol=7
 tran 10n 174u 0 50n
 meas tran supply find v(vdd) at=170u
 meas tran rail_before find v(vrail) at=169.4u

@@ -58,6 +58,8 @@ rlevel15 level15_src level15 1k
 xforce15 pd15 fix level15 0 sg13_hv_nmos w=0.3u l=0.45u
 
 .control
+* XSPICE forces trtol to 1 and ignores the option, so the truncation tolerance is set here
+set xtrtol=7
 tran 10n 176u 0 50n
 meas tran supply find v(vdd) at=170u
 meas tran supply_high find v(vddh) at=170u

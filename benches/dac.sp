@@ -47,12 +47,14 @@ renable drive_enable cmp_en 1k
 xdut code4 code3 code2 code1 code0 wake boost cmp_en vrail cmp_en_n vdd vddh 0 trim_dac
 
 * seventeen pixels on supplies of their own, armed and dark, so that each takes its wake charge from vrail
-* and none adds its own current to the check current below
+* and none adds its own current to the check current below. Their storage reset is on (srst_n at 0),
+* as the logic holds it in reset, so that no storage node floats: with it off the operating point at slow
+* converged only through ngspice's transient fallback
 vpixel pixel_vdd 0 {vdd}
 vpixel_high pixel_vddh 0 {vddh}
 varm arm_n 0 pwl(0 0 0.5u 0 0.503u {vdd})
 vpixels vrail pixel_rail 0
-xpixels pixel_vdd 0 pixel_vddh pixel_vddh arm_n cmp_en cmp_en_n 0 pixel_vddh pixel_vddh 0 0 0 pixel_vdd pixel_vddh
+xpixels pixel_vdd 0 pixel_vddh pixel_vddh arm_n cmp_en cmp_en_n 0 0 pixel_vddh 0 0 0 pixel_vdd pixel_vddh
 + pixel_rail 0 pixel m=17
 crail vrail 0 50f
 crailn cmp_en_n 0 50f

@@ -24,6 +24,8 @@ SEARCH = """trim search
 set wr_singlescale
 set wr_vecnames
 save v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
+* XSPICE forces trtol to 1 and ignores the option, so the truncation tolerance is set here
+set xtrtol=7
 tran 10n 46u 0 50n
 wrdata search.txt v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -6,8 +6,9 @@ module column_control #(
   input  wire [2:0]   in_vec,
   output logic [47:0] out_vec
 );
-  // arm_n crst_n srst_n sh_n high, code 10000
-  localparam logic [47:0] RESET_VEC = (48'd1 << 43) | (48'd1 << 42) | (48'd1 << 39) | (48'd1 << 38)
+  // arm_n crst_n sh_n high, code 10000. srst_n is low, so that every storage node sits at vddh
+  // while the logic is in reset and none floats at power-up; the search's first step resets them anyway
+  localparam logic [47:0] RESET_VEC = (48'd1 << 43) | (48'd1 << 42) | (48'd1 << 38)
                                       | (48'b10000 << 8);
 
   wire clk   = in_vec[2];

@@ -146,7 +146,9 @@ def test_swapped_order_is_caught(order_image):
 
 # logic in d_cosim
 
-RESET_WORD = ((1 << 43) | (1 << 42) | (1 << 39) | (1 << 38) | (0b10000 << 8))
+IDLE_WORD = ((1 << 43) | (1 << 42) | (1 << 39) | (1 << 38) | (0b10000 << 8))
+# in reset the storage reset is on (srst_n low)
+RESET_WORD = IDLE_WORD & ~(1 << 39)
 TINT = 256
 G0 = 43
 
@@ -226,7 +228,7 @@ def test_column_control_through_dcosim(logic_runs):
         return abs(x - y) < tol
 
     # reset and idle, held by the registers from the operating point on
-    for at, want in ((0, RESET_WORD), (0.1 * US, RESET_WORD), (_edge(0) + 0.25 * US, RESET_WORD | 1 << 47)):
+    for at, want in ((0, RESET_WORD), (0.1 * US, RESET_WORD), (_edge(0) + 0.25 * US, IDLE_WORD | 1 << 47)):
         w = word(at)
         assert w == want, f"word at {at / US} us {w:048b}, want {want:048b}"
 

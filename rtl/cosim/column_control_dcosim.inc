@@ -31,7 +31,7 @@ areg_arm_n n_arm_n dclk ~drst null d_arm_n null register_high
 areg_crst_n n_crst_n dclk ~drst null d_crst_n null register_high
 areg_cmp_en n_cmp_en dclk null ~drst d_cmp_en null register_low
 areg_eval n_eval dclk null ~drst d_eval null register_low
-areg_srst_n n_srst_n dclk ~drst null d_srst_n null register_high
+areg_srst_n n_srst_n dclk null ~drst d_srst_n null register_low
 areg_sh_n n_sh_n dclk ~drst null d_sh_n null register_high
 areg_wr n_wr dclk null ~drst d_wr null register_low
 areg_clr n_clr dclk null ~drst d_clr null register_low

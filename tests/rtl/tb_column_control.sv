@@ -108,7 +108,8 @@ module tb_column_control;
 
   integer final_code = 0;
 
-  function automatic [47:0] reset_vec();
+  // the lines between steps: arm_n crst_n srst_n sh_n high, code 10000
+  function automatic [47:0] idle_vec();
     reg [47:0] v;
     v = '0;
     v[43] = 1; v[42] = 1; v[39] = 1; v[38] = 1;  // arm_n crst_n srst_n sh_n
@@ -116,11 +117,19 @@ module tb_column_control;
     return v;
   endfunction
 
+  // the reset values: as between steps, but the storage reset on (srst_n low)
+  function automatic [47:0] reset_vec();
+    reg [47:0] v;
+    v = idle_vec();
+    v[39] = 0;
+    return v;
+  endfunction
+
   // expected out_vec in cycle c
   function automatic [47:0] golden(input integer c);
     reg [47:0] v;
     integer b, p, o, f, r, q, rk;
-    v = reset_vec();
+    v = idle_vec();
     v[45] = (c >= G0);                   // grst_n
     v[7]  = (c >= DONE);                 // trim_done
     v[12:8] = (c >= DONE) ? final_code : 5'b10000;
