@@ -34,6 +34,27 @@ metrics = json.load(open(sys.argv[1]))
 print(metrics["detailedroute__route__drc_errors"] + metrics["detailedroute__antenna__violating__nets"])
 ' "$work/logs/ihp-sg13g2/column_control/base/5_2_route.json") || fail "no routing metrics"
 
+# corner parasitics
+# The platform's rules hold the nominal stack only. The kit's min and max rule sets
+# (libs.tech/librelane/openrcx, fitted with Magic) move metal resistance by 0.773 to 1.227
+# and wire capacitance by 0.807 to 1.216 of their own nominal set on Metal1 to Metal5.
+# The nominal extraction is scaled by those extremes, so the slow corner takes the high
+# resistance and capacitance together and the fast corner the low pair.
+declare -A rc_scale=([slow]="1.227 1.216" [fast]="0.773 0.807")
+for corner in slow fast; do
+  read -r res cap <<< "${rc_scale[$corner]}"
+  cat > "$work/rcx_$corner.tcl" <<EOF
+read_db $PWD/$results/6_final.odb
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $platform/rcx_patterns.rules
+adjust_rc -res_factor $res -cc_factor $cap -gndc_factor $cap
+write_spef $corner.spef
+EOF
+  (cd "$work" && openroad -exit -no_init -threads 2 "rcx_$corner.tcl" > "rcx_$corner.log" 2>&1) \
+    || fail "the $corner extraction stopped, see $work/rcx_$corner.log"
+  [[ -s $work/$corner.spef ]] || fail "no $corner SPEF"
+done
+
 # sign-off timing
 cat > "$work/timing.tcl" <<EOF
 define_corners slow fast
@@ -42,8 +63,8 @@ read_liberty -corner fast $platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db $results/6_final.odb
 read_sdc flow/constraint.sdc
 set_propagated_clock [all_clocks]
-read_spef -corner slow $results/6_final.spef
-read_spef -corner fast $results/6_final.spef
+read_spef -corner slow $work/slow.spef
+read_spef -corner fast $work/fast.spef
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 if {![check_setup -verbose]} { error "the constraints leave paths untimed" }
