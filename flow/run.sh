@@ -38,8 +38,9 @@ print(metrics["detailedroute__route__drc_errors"] + metrics["detailedroute__ante
 # The platform's rules hold the nominal stack only. The kit's min and max rule sets
 # (libs.tech/librelane/openrcx, fitted with Magic) move metal resistance by 0.773 to 1.227
 # and wire capacitance by 0.807 to 1.216 of their own nominal set on Metal1 to Metal5.
-# The nominal extraction is scaled by those extremes, so the slow corner takes the high
-# resistance and capacitance together and the fast corner the low pair.
+# Their own capacitance is about twice the platform's, so only that spread is taken: the
+# nominal extraction is scaled by its extremes, high resistance and capacitance together
+# at slow and the low pair at fast.
 declare -A rc_scale=([slow]="1.227 1.216" [fast]="0.773 0.807")
 for corner in slow fast; do
   read -r res cap <<< "${rc_scale[$corner]}"
