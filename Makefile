@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff plots crossings layout layout-plot
+.PHONY: all rtl sizing test test-python test-rtl signoff plots datasheet crossings layout layout-plot
 
 all: rtl sizing layout
 
@@ -49,6 +49,13 @@ FRAME ?= build/signoff/column/spec/frame
 plots:
 	python3 -m pip install -q matplotlib
 	python3 doc/plots.py $(FRAME)
+
+# datasheet table and plots, from a sign-off run of both configurations (outside CI)
+SIGNOFF_RUN ?= build/signoff/column
+RUN ?= the last sign-off run
+datasheet:
+	python3 -m pip install -q matplotlib
+	python3 doc/datasheet.py $(SIGNOFF_RUN) "$(RUN)"
 
 # block benches, trim and frame at the crossing corners (outside CI, about an hour on 8 cores)
 CROSSINGS := sf,fs,slow_cold_high,fast_hot_low,vdd_high_vddh_low,vdd_low_vddh_high,ss_bcs,ff_wcs

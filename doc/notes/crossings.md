@@ -82,6 +82,23 @@ benches/settle.sp, the row column_settling (at most 2 mV).
 
 The worst figures are the settling error at ff_wcs (0.62 mV against 2 mV), the readout gain error at vdd_high_vddh_low (0.52 % against 1 %), where the follower's supply is lowest against the signal, and the storage droop at fast_hot_low (1.90 mV against 20 mV). The flag slicer trips 0.33 to 0.50 V, between the reset level (under 1 mV) and the kept flag (0.69 to 1.04 V), at every crossing.
 
+### Rail DAC
+
+benches/dac.sp with the rail loaded by seventeen extracted pixels, run at all eight crossings in one `signoff sim` run of the commit titled "Pending: slow corner and operating points traced (slow corner pivots note)" (`--samples 0 -j 1`, 8.9 minutes). Every row of the bench was met at every crossing.
+
+| Corner | rail_droop (mV) | rail_step (mV) | rail_overshoot (mV) | rail_settle_wake (us) | rail_settle_step (us) | rail_lv_margin (mV) |
+| --- | --- | --- | --- | --- | --- | --- |
+| sf | 1.09 | 9.99 | 45.0 | 0.23 | 0.33 | 59.9 |
+| fs | 1.16 | 9.87 | 48.8 | 0.25 | 0.33 | 56.6 |
+| slow_cold_high | 1.11 | 11.06 | 52.0 | 0.31 | 0.43 | 56.3 |
+| fast_hot_low | 1.15 | 8.68 | 40.6 | 0.18 | 0.24 | 64.8 |
+| vdd_high_vddh_low | 1.25 | 10.69 | 28.1 | 0.20 | 0.33 | 59.7 |
+| vdd_low_vddh_high | 1.03 | 9.06 | 71.9 | 0.28 | 0.37 | 57.1 |
+| ss_bcs | 1.19 | 8.73 | 58.0 | 0.33 | 0.56 | 31.1 |
+| ff_wcs | 1.12 | 11.04 | 36.2 | 0.23 | 0.34 | 51.7 |
+
+The largest overshoot is at vdd_low_vddh_high (71.9 mV against 100 mV), where the follower's well at vddh sits furthest above a low rail, and the least thin-oxide margin at ss_bcs (31.1 mV).
+
 ## Not run
 
-The dac, check_edge, check_lift and trim benches and the frame were not run at the crossings for this design. The rail DAC is being changed to sleep outside the boost (design review R3.5), and the search's force and arm timing changed once the extracted pixel showed an offset between the replica and the array (note "Storage reset kick on the extracted pixel"), so those runs wait for the design that will land. None of the benches above was rerun on the extracted pixel and tile. These items stay on the pending list (crossings, crossed_supplies).
+The check_edge, check_lift and trim benches and the frame were not run at the crossings for this design, and column_blocks, readout, droop and settle were not rerun on the extracted pixel and tile. With the slow corner's pivot threshold mended (slow corner pivots note) those runs take about 20 CPU minutes a crossing for check_edge, check_lift and trim and 25 for the frame, about three hours on this machine's two cores for the eight (estimated from the single runs at slow, not measured). These items stay on the pending list (crossings, crossed_supplies).
