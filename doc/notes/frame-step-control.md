@@ -76,3 +76,12 @@ In the clean-clone run of the merged sleeping rail DAC and drawn pixel, the dark
 a time step too small at 6.502 us, on a register edge during the search. Until the device that returns the
 NaN is found, the bench runs a stopped frame once more at a 40 ns maximum step, which moves every time point
 after the operating point, and prints that it did. A run that stops at both steps fails the bench.
+
+## After the pivot threshold
+
+With Sparse's pivot threshold at 1e-22 (slow corner pivots note) the frame at tt was run once at a 200 ns
+maximum step, falling back to 100 ns, on the commit titled "Crossings: the rail DAC at the eight
+crossings; datasheet table and plot generator". The dark frame finished at 200 ns with 11,936 time points
+against about 17,500 at 50 ns. The lit frame stopped with a time step too small at 6.502 us at 200 ns and at
+169.502 us at 100 ns, both 2 ns after a falling clock edge, where the flag flip-flop samples, and ngspice
+named pixel 0's photodiode junction both times. The bench keeps its 50 ns and 40 ns steps.
