@@ -15,8 +15,11 @@ COSIM_TOP := column_control_dcosim
 
 all: rtl sizing layout
 
-# bench and real timing images
-rtl: build/rtl/column_control build/rtl/column_control_real
+# bench and real timing images, and the short frame of the model bench
+MODEL_SRC  := rtl/model/column_model.sv rtl/model/column_model_frame.sv
+MODEL_TINT := 184
+
+rtl: build/rtl/column_control build/rtl/column_control_real build/rtl/column_control_model build/rtl/column_model_frame
 
 build/rtl/column_control: $(RTL_SRC) $(COSIM_SRC)
 	@mkdir -p $(@D)
@@ -25,6 +28,15 @@ build/rtl/column_control: $(RTL_SRC) $(COSIM_SRC)
 build/rtl/column_control_real: $(RTL_SRC) $(COSIM_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s $(COSIM_TOP) -P$(COSIM_TOP).TINT=33000 -P$(COSIM_TOP).MROW=10 $(RTL_SRC) $(COSIM_SRC)
+
+# TINT/8 must exceed 22 cycles, so 184 is the shortest TINT the sequencer takes
+build/rtl/column_control_model: $(RTL_SRC) $(COSIM_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s $(COSIM_TOP) -P$(COSIM_TOP).TINT=$(MODEL_TINT) $(RTL_SRC) $(COSIM_SRC)
+
+build/rtl/column_model_frame: $(RTL_SRC) $(MODEL_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s column_model_frame -Pcolumn_model_frame.TINT=$(MODEL_TINT) $(RTL_SRC) $(MODEL_SRC)
 
 # logic tests
 test-rtl: rtl
