@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff plots crossings layout layout-plot
+.PHONY: all rtl sizing test test-python test-rtl signoff plots crossings layout layout-plot model-transfer model-trim
 
 all: rtl sizing layout
 
@@ -19,7 +19,8 @@ all: rtl sizing layout
 MODEL_SRC  := rtl/model/column_model.sv rtl/model/column_model_frame.sv
 MODEL_TINT := 184
 
-rtl: build/rtl/column_control build/rtl/column_control_real build/rtl/column_control_model build/rtl/column_model_frame
+rtl: build/rtl/column_control build/rtl/column_control_real build/rtl/column_control_model build/rtl/column_model_frame \
+     build/rtl/column_model_frame_real
 
 build/rtl/column_control: $(RTL_SRC) $(COSIM_SRC)
 	@mkdir -p $(@D)
@@ -37,6 +38,10 @@ build/rtl/column_control_model: $(RTL_SRC) $(COSIM_SRC)
 build/rtl/column_model_frame: $(RTL_SRC) $(MODEL_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s column_model_frame -Pcolumn_model_frame.TINT=$(MODEL_TINT) $(RTL_SRC) $(MODEL_SRC)
+
+build/rtl/column_model_frame_real: $(RTL_SRC) $(MODEL_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s column_model_frame -Pcolumn_model_frame.TINT=33000 -Pcolumn_model_frame.MROW=10 $(RTL_SRC) $(MODEL_SRC)
 
 # logic tests
 test-rtl: rtl
@@ -74,6 +79,14 @@ crossings: all
 	frame=$$?; \
 	grep -h "^row\|^Not" build/crossings/blocks.log build/crossings/frame.log; \
 	test $$blocks -eq 0 -a $$frame -eq 0
+
+# model records at real timing, with the parameters of one model bench run (outside CI)
+MODEL_RUN ?= build/signoff/column/spec/model/tt
+model-transfer: rtl
+	python3 benches/model_records.py transfer $(MODEL_RUN)
+
+model-trim: rtl
+	python3 benches/model_records.py trim $(MODEL_RUN)
 
 # pixel and two by two tile
 layout:

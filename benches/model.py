@@ -263,7 +263,11 @@ def model(context, parameters, currents):
     if not os.path.exists(image):
         raise MeasureError(f"{image} is missing, run make rtl")
     arguments = [f"+{name}={value:.9g}" for name, value in parameters.items()]
-    arguments += [f"+vdd={context['vdd']:g}", f"+vddh={context['vddh']:g}", f"+reads={DARK_ROW + 1}"]
+    arguments += [f"+vdd={context['vdd']:g}", f"+vddh={context['vddh']:g}"]
+    # the parameters of this corner, for the model's long records outside CI
+    with open(os.path.join(context["folder"], "model_parameters.txt"), "w") as handle:
+        handle.write("\n".join(arguments) + "\n")
+    arguments += [f"+reads={DARK_ROW + 1}"]
     arguments += [f"+ipd{row}={current:.9g}" for row, current in zip(LIT_ROWS, currents)]
     result = subprocess.run(["vvp", "-n", image] + arguments, cwd=context["folder"], capture_output=True, text=True)
     with open(os.path.join(context["folder"], "model.log"), "w") as handle:

@@ -16,6 +16,7 @@ DISCHARGE = (0.4, 1.15, 2.8, 5.6)
 
 READ = re.compile(r"^read row (\d+) exp (\d+) vout (-?[0-9.]+(?:[eE][-+]?\d+)?)$")
 CODE = re.compile(r"^code (\d+)$")
+LOW = re.compile(r"^low row (\d+) pd (-?[0-9.]+(?:[eE][-+]?\d+)?)$")
 FINISH = re.compile(r"^\S+:\d+: \$finish called at \d+ \(\w+\)$")
 
 
@@ -104,8 +105,11 @@ def full_scale(parameters, vdd):
     return RATIO ** TOP_EXPONENT * parameters["readout_gain"] * parameters["gain_transfer"] * vdd
 
 
-def parse_model(text):
-    """Trim code and mantissa reads (row, exponent, vout) printed by the model's frame."""
+def parse_model(text, lows=None, reads_expected=True):
+    """Trim code and mantissa reads (row, exponent, vout) printed by the model's frame.
+
+    The lowest pd of each row in its last window goes into lows, a dict, where one is given.
+    """
     code, reads = None, []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.strip()
@@ -115,6 +119,11 @@ def parse_model(text):
         if match:
             reads.append((int(match.group(1)), int(match.group(2)), float(match.group(3))))
             continue
+        match = LOW.match(line)
+        if match:
+            if lows is not None:
+                lows[int(match.group(1))] = float(match.group(2))
+            continue
         match = CODE.match(line)
         if match and code is None:
             code = int(match.group(1))
@@ -122,7 +131,7 @@ def parse_model(text):
         raise MeasureError(f"model output line {number} not understood: {line!r}")
     if code is None:
         raise MeasureError("the model printed no trim code")
-    if not reads:
+    if reads_expected and not reads:
         raise MeasureError("the model printed no mantissa read")
     return code, reads
 

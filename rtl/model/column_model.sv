@@ -30,6 +30,7 @@ module column_model (
   real pd   [0:PIXELS-1];
   real cs   [0:PIXELS-1];
   real trip [0:PIXELS-1];
+  real pd_low [0:PIXELS-1];   // lowest pd since the pixel's last reset
   real pd_rep, cs_rep, trip_rep;
   real vrail, vout;
   logic q [0:PIXELS-1];
@@ -91,6 +92,7 @@ module column_model (
       i_pd[k] = override($sformatf("ipd%0d", k), i_pd[k]);
       current[k] = i_pd[k];
       pd[k] = vdd;
+      pd_low[k] = vdd;
       cs[k] = vddh;
       q[k] = 1'b1;
       held[k] = 1'b1;
@@ -122,6 +124,7 @@ module column_model (
         pd[k] = pd[k] - current[k] * seconds / cpd;
       end
       if (pd[k] < pd_floor) pd[k] = pd_floor;
+      if (pd[k] < pd_low[k]) pd_low[k] = pd[k];
     end
   endtask
 
@@ -152,6 +155,7 @@ module column_model (
         pd[k] = cs[k];
       end
       held[k] = (grst_n === 1'b0) || (crst_n === 1'b0 && q[k]);
+      if (held[k]) pd_low[k] = vdd;
     end
     shared = (sh_n === 1'b0);
 

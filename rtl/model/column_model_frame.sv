@@ -10,6 +10,7 @@ module column_model_frame #(
   wire flag;
   int reads_wanted = 16;
   int reads = 0;
+  bit transferred = 1'b0;
 
   column_control #(.TINT(TINT), .MROW(MROW)) u_control (
     .in_vec({clock, reset_n, flag_sampled}), .out_vec(ctl));
@@ -29,6 +30,15 @@ module column_model_frame #(
   always @(posedge ctl[7]) begin
     #2;
     $display("code %0d", ctl[12:8]);
+    if (reads_wanted == 0) $finish;
+  end
+
+  // lowest pd of each pixel in its last window, at the end of the first transfer
+  always @(posedge ctl[38]) begin
+    if (u_control.u_logic.u_frame.running && !transferred) begin
+      transferred = 1'b1;
+      for (int k = 0; k < 16; k++) $display("low row %0d pd %.6f", k, u_model.pd_low[k]);
+    end
   end
 
   // mantissa reads at 0.8 of the mvalid cycle, as the frame bench samples vout
