@@ -1,6 +1,7 @@
 """Model bench: parameters from block runs, then the model against a short transistor frame."""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -201,31 +202,89 @@ def transfer(context):
     return parameters
 
 
+TRIP_LOOP = """alter vcode0 = {bit0}
+alter vcode1 = {bit1}
+alter vcode2 = {bit2}
+alter vcode3 = {bit3}
+alter vcode4 = {bit4}
+set low = {low}
+set high = {high}
+repeat {steps}
+let middle = ($low + $high) / 2
+set level = "$&middle"
+alter vref_src = $level
+tran 10n 8.5u 0 50n uic
+meas tran pd_held find v(pd_rep) at=3.99u
+meas tran latch find v(xreplica.xpixel.q) at=8.4u
+meas tran rail find v(vrail) at=6.5u
+echo "trip code {code} level $level pd_held $&pd_held latch $&latch rail $&rail"
+if latch > {half}
+set low = "$level"
+else
+set high = "$level"
+end
+destroy all
+end
+"""
+TRIP_LINE = re.compile(r"^trip code (\d+) level (\S+) pd_held (\S+) latch (\S+) rail (\S+)$")
+
+
 def trips(context):
-    """Replica trip against code, as the trim bench measures it, with the rail and the release kick."""
-    deck = trim.TRIP.replace("meas tran latch", "meas tran rail find v(vrail) at=6.5u\nmeas tran latch")
-    if deck == trim.TRIP:
+    """Replica trip against code, as the trim bench measures it, with the rail and the release kick.
+
+    The bisections of every code run in one ngspice process, so that the kit is read once, and the
+    levels and decisions that it prints are replayed through the bisection here, which must reach
+    the same levels.
+    """
+    circuit, control = trim.TRIP.split(".control", 1)
+    if "meas tran latch" not in control:
         raise MeasureError("the trim bench's trip deck changed, its latch measure is gone")
-    rails = {}
+    vdd = context["vdd"]
+    low, high = 0.3 * vdd, 0.75 * vdd
+    sources = "\n".join(f"vcode{bit} code{bit} 0 0" for bit in range(5))
+    loops = [TRIP_LOOP.format(code=code, low=f"{low:.6f}", high=f"{high:.6f}", steps=TRIP_STEPS, half=vdd / 2,
+                              **{f"bit{bit}": vdd if code >> bit & 1 else 0 for bit in range(5)})
+             for code in TRIP_CODES]
+    deck = circuit.format(codes=sources, level=f"{low:.6f}", **context) + \
+        ".control\nset num_threads=1\n" + "".join(loops) + ".endc\n.end\n"
+    output = run(deck, "trips", context["folder"])
+    if output is None:
+        raise MeasureError("a trip run stopped with a time step too small")
+    steps = {code: [] for code in TRIP_CODES}
+    for line in output.splitlines():
+        match = TRIP_LINE.match(line.strip())
+        if match:
+            code = int(match.group(1))
+            if code not in steps:
+                raise MeasureError(f"trip run reports code {code}")
+            steps[code].append(tuple(float(match.group(k)) for k in range(2, 6)))
 
-    def decide(code, level):
-        codes = "\n".join(f"vcode{bit} code{bit} 0 {context['vdd'] if code >> bit & 1 else 0}" for bit in range(5))
-        output = run(deck.format(codes=codes, level=f"{level:.6f}", **context), f"trip_{code}_{level:.5f}",
-                     context["folder"])
-        if output is None:
-            raise MeasureError(f"trip run at code {code} stopped with a time step too small")
-        rails[code] = trim.measured(output, "rail")
-        return trim.measured(output, "latch") > context["vdd"] / 2, trim.measured(output, "pd_held")
-
-    found, kicks = [], []
+    found, kicks, rails = [], [], []
     for code in TRIP_CODES:
-        trip, kick = bisect(lambda level: decide(code, level), 0.3 * context["vdd"], 0.75 * context["vdd"],
-                            TRIP_STEPS)
-        print(f"replica trip at code {code}: {trip:.4f} V, rail {rails[code]:.4f} V, release kick {kick * 1e3:.2f} mV")
+        recorded = iter(steps[code])
+
+        def decide(level):
+            try:
+                at, pd_held, latch, rail = next(recorded)
+            except StopIteration:
+                raise MeasureError(f"trip run at code {code} printed too few steps") from None
+            if abs(at - level) > 1e-5:
+                raise MeasureError(f"trip run at code {code} stepped to {at:.6f} V, not {level:.6f} V")
+            rails.append((code, rail))
+            return latch > vdd / 2, pd_held
+
+        trip, kick = bisect(decide, low, high, TRIP_STEPS)
+        if next(recorded, None) is not None:
+            raise MeasureError(f"trip run at code {code} printed more steps than the bisection took")
+        rail = [value for at, value in rails if at == code]
+        print(f"replica trip at code {code}: {trip:.4f} V, rail {sum(rail) / len(rail):.4f} V, "
+              f"release kick {kick * 1e3:.2f} mV")
         found.append(trip)
         kicks.append(kick)
     trip_at_code0, trip_per_code = code_line(TRIP_CODES, found)
-    rail_at_code0, rail_per_code = code_line(TRIP_CODES, [rails[code] for code in TRIP_CODES])
+    levels = [sum(v for at, v in rails if at == code) / len([1 for at, _ in rails if at == code])
+              for code in TRIP_CODES]
+    rail_at_code0, rail_per_code = code_line(TRIP_CODES, levels)
     return {
         "trip_at_code0": trip_at_code0, "trip_per_code": trip_per_code,
         "rail_at_code0": rail_at_code0, "rail_per_code": rail_per_code,

@@ -5,22 +5,22 @@ module column_model (
 );
   localparam int PIXELS = 16;
 
-  // design values, each overridden by a plusarg of its own name
+  // values extracted at tt, each overridden by a plusarg of its own name
   // cs_cap takes +cs, because cs names the storage nodes
   real vdd            = 1.2;
   real vddh           = 1.8;
   real vref           = 0.6;
-  real cpd            = 31e-15;
-  real cs_cap         = 85e-15;
-  real gain_transfer  = 0.26;
-  real trip_at_code0  = 0.415;
-  real trip_per_code  = 0.0101;
-  real rail_at_code0  = 1.118;
-  real rail_per_code  = 0.0101;
-  real readout_gain   = 0.9;
-  real readout_offset = -0.5;
+  real cpd            = 35.3e-15;
+  real cs_cap         = 92.2e-15;
+  real gain_transfer  = 0.277;
+  real trip_at_code0  = 0.447;
+  real trip_per_code  = 0.0100;
+  real rail_at_code0  = 1.139;
+  real rail_per_code  = 0.01006;
+  real readout_gain   = 0.809;
+  real readout_offset = -0.599;
   real slicer_trip    = 0.39;
-  real release_kick   = 0.005;
+  real release_kick   = 0.0044;
   real pd_floor       = -0.5;
   real trip_offset [0:PIXELS-1];
   real trip_offset_rep;
