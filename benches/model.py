@@ -212,7 +212,7 @@ set high = {high}
 repeat {steps}
 let middle = ($low + $high) / 2
 set level = "$&middle"
-alter vref_src = $level
+alter vref = $level
 tran 10n 8.5u 0 50n uic
 meas tran pd_held find v(pd_rep) at=3.99u
 meas tran latch find v(xreplica.xpixel.q) at=8.4u
