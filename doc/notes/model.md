@@ -1,0 +1,134 @@
+# Real-number column model
+
+rtl/model/column_model.sv models the column slice in real numbers, driven by the control vector of
+column_control (`ctl`, the out_vec bit map of rtl/column_logic.sv) and returning the sample-and-hold's
+`flag`. It holds no clock of its own. Its state changes at every change of `ctl` and of a photocurrent, and
+between those events each photodiode integrates its current in closed form.
+
+## Equations
+
+Every pixel k holds its integrating node pd, its storage node cs and its decision latch q (set calls for
+reset). The replica is a pixel without light whose pd can be forced to vref.
+
+| Event | Model |
+|---|---|
+| integration | pd falls by i_pd t / Cpd, and by i_pd t / (Cpd + Cs) while the shutter is open, never below pd_floor |
+| grst_n low, or crst_n low with q set | pd = vdd |
+| arm_n low | q set |
+| eval with cmp_en | q cleared where pd > trip |
+| eval with clr | q cleared in every pixel |
+| srst_n low | cs = vddh |
+| wr with q set, or wr with clr | cs = 0 |
+| sh_n falls | cs = cs + gain_transfer (pd - cs), and pd = cs |
+| frc high, then its release | pd_rep = vref, then vref + release_kick |
+| grst_rep_n low | pd_rep = vdd |
+| smp with a row selected | vout = readout_gain cs + readout_offset, held otherwise and kept within 0 V to vdd |
+| flag_en | flag = 1 where vout > slicer_trip, 0 without flag_en |
+
+The trip of pixel k is trip_at_code0 + trip_per_code code + trip_offset_k, the replica's takes
+trip_offset_rep, and the rail is rail_at_code0 + rail_per_code code while boost is asserted and vdd
+otherwise. A row is selected by rs with ld and sel low, and the replica by rs_rep with ld_rep and sel high.
+If two rows are selected at once, the higher cs drives the line, as the stronger follower would.
+
+The readout reconstructs a pixel as Man X^EXP with X = 2, where Man is the dark row's vout minus the
+pixel's vout. Full scale is the value of a pixel that discharges pd from vdd to 0 V in the last window of
+EXP 3, 8 readout_gain gain_transfer vdd.
+
+## Parameters
+
+Each parameter is a real variable with the value extracted at tt as its default, and a plusarg of the
+same name overrides it (`+cpd=35.3e-15`). Cs is the exception, because `cs` names the storage nodes: its
+variable is `cs_cap` and its plusarg `+cs`. `+ipd<k>`, `+trip_offset<k>` and `+trip_offset_rep` set a
+pixel's photocurrent and the trip offsets of a mismatch sample.
+
+| Parameter | Default (tt) | Extraction in the model bench |
+|---|---|---|
+| cpd | 35.3 fF | transfer run: drop of pd of three lit pixels against the dark pixel, against their charge, slope through the origin |
+| gain_transfer | 0.277 | Cpd times the slope of the Cs drop against charge in the same run |
+| cs | 92.2 fF | Cpd (1 - gain_transfer) / gain_transfer |
+| readout_gain, readout_offset | 0.809, -0.599 V | line through the held vout of the four rows against their cs |
+| trip_at_code0, trip_per_code | 0.447 V, 10.0 mV | replica trip at codes 8 and 24, bisected with the trim bench's trip deck, as pd held after the release |
+| rail_at_code0, rail_per_code | 1.139 V, 10.06 mV | vrail during eval in the same runs |
+| release_kick | 4.4 mV | pd held after the release minus the forced level, at the trip |
+| slicer_trip | 0.39 V | design value of spice/sample_hold.spice at tt, not extracted |
+| pd_floor | -0.5 V | level of the forward-biased photodiode in the frame's waveforms at tt, not extracted |
+| vdd, vddh, vref | corner | the corner's supplies, vref = vdd/2 |
+
+The photodiode's capacitance falls with its reverse bias. At tt the pd drop per charge of the three lit
+pixels of the transfer run (9, 18 and 27 fC) gives 34.4, 34.9 and 35.5 fF, while the held vout moves
+6.367, 6.367 and 6.363 mV per fC, because the charge shared with Cs is conserved. The transfer gain is
+therefore fitted against charge and not as the ratio of the Cs and pd drops, so that the model's mantissa
+lies on the transistors' line. The share ratio is printed for comparison (0.2767 against the gain's 0.2769
+at tt).
+
+## Model bench
+
+benches/model.py is the command bench `model` of signoff/column.toml. At the corner that signoff gives, it
+runs, one ngspice process at a time:
+
+1. The transfer run: four pixels, column_load and sample_hold, driven by pwl sources through the lines'
+   2 kohm and their capacitance. The latches are set and cleared and Cs cleared while grst_n holds pd, then
+   the pixels integrate 0, 0.25, 0.5 and 0.75 vdd worth of charge at the design's 30 fF for 20 us, the light
+   stops, srst_n and sh_n follow as before the frame's transfer, and each row is read for 5 us with 4 us of
+   sampling, as a mantissa read.
+2. The trip runs: the trim bench's trip deck (replica, trim_dac and column_load), bisected in 7 steps over
+   0.3 vdd to 0.75 vdd at codes 8 and 24 in one ngspice process. The bisection's levels and decisions are
+   replayed through the tested bisection in benches/model_post.py, which must reach the same levels.
+3. The reference frame: the column cut to five pixels with the replica and every column block, the logic in
+   d_cosim (build/rtl/column_control_model, TINT = 184, MROW = 5), from the trim through one frame to the
+   mantissa reads of rows 0 to 4. Rows 0 to 3 are lit and row 4 is dark.
+4. The model frame: build/rtl/column_model_frame, column_control and the model in Icarus with the same TINT,
+   the extracted parameters and the same photocurrents, flag sampled at the falling clock edge as the decks
+   sample it.
+
+It prints `error_pct_fs`, the largest difference between the model's and the transistors' Man 2^EXP over
+the four lit pixels, in percent of full scale. It fails when a reference pixel shares an exponent with
+another. The extracted parameters are left in model_parameters.txt in the run folder for the long records.
+
+The photocurrents discharge pd by 0.4, 1.15, 2.8 and 5.6 vdd over TINT at the extracted Cpd, one to each
+exponent. An EXP 1 pixel must fall below the trip within TINT/2 and then stay above it for the 3 TINT/8 up
+to check 3, so it can keep at most 0.07 vdd from the trip at both checks. The others keep 0.1 vdd or more.
+
+The brief of a TINT of 32 or 64 us can not be met with this logic. Each check reads sixteen flag rows and
+clears Cs before the next check, so the sequencer needs TINT/8 > 22 cycles, and 184 is the shortest TINT it
+takes.
+
+## Long records
+
+`make model-transfer` and `make model-trim` run benches/model_records.py on the parameters of one model
+bench run (`MODEL_RUN`, by default build/signoff/column/spec/model/tt). Both use the model alone and are
+outside CI.
+
+- model-transfer: 64 currents log-spaced from 2 Imax down by 256, with Imax bringing pd to 0.1 vdd at TINT
+  with EXP 3, in frames of fifteen lit rows and a dark row at real timing (TINT = 33 ms, MROW = 10,
+  build/rtl/column_model_frame_real). It prints each current's exponent, value and lowest pd in its last
+  window, the largest deviation from a line over Imax/64 to Imax (after dark subtraction, excluding
+  saturated pixels), the saturated pixels inside that range and the lowest saturating current.
+- model-trim: 200 mismatch samples (seed 20261221) of the pixels' and the replica's trip offsets, each drawn
+  at the pixel-to-replica sigma over the square root of 2 (12 mV by default, the specification's limit),
+  through the search alone. It prints the replica's residual, the array pixels' trip error and the codes
+  that end at 0 or 31.
+
+The model holds no leakage, no kick of a switch other than the replica's release and no noise, so the
+records show the algorithm and the fitted blocks, not the leakage rows of DR3.
+
+## Runs
+
+Each run below is `signoff sim signoff/column.toml model --corner CORNER --out build/helper-model/RUN` on
+the extracted pixel with the schematic column blocks, one at a time on a machine shared with other jobs.
+Minutes are wall time of the bench as it printed them.
+
+| Run | Corner | error_pct_fs | Exponents | Trim code (transistors, model) | Minutes (extraction, frame) |
+|---|---|---|---|---|---|
+| tt1 | tt | 0.0373 % | 0, 1, 2, 3 | 16, 15 | 2.06, 4.45 |
+| tt2 | tt | no value | | | 1.9, 3.4 |
+| tt3 | tt | no value | | | 1.2, none |
+| tt4 | tt | 0.0706 % | 0, 1, 2, 3 | 16, 15 | 1.02, 2.53 |
+
+tt1 ran the first photocurrents (model-exp1-margin note), took the transfer gain as the ratio of the Cs and
+pd drops and ran each trip step as its own ngspice process. tt2 gave no value because the model's frame
+image was rebuilt while the run was in progress, and the bench's parser, loaded before, did not know its new
+lines. tt3 gave no value because the trip loop altered the trip deck's vref node instead of its source, so
+every step saw the same level, and the bisection's replay stopped the bench. tt4 is the bench as it
+stands. In tt4 the worst pixel is the EXP 3 one (1.5057 V in the model against 1.5042 V), which matches the
+0.1 to 0.4 % that the frame bench reports as exp3_excess.
