@@ -116,13 +116,13 @@ records show the algorithm and the fitted blocks, not the leakage rows of DR3.
 
 Each run below is `signoff sim signoff/column.toml model --corner CORNER --out build/helper-model/RUN` on
 the extracted pixel with the schematic column blocks, one at a time on a machine shared with other jobs.
-Minutes are wall time of the bench as it printed them.
+Minutes are the bench's own wall time as it printed it, or the whole command's where the bench stopped early.
 
 | Run | Corner | error_pct_fs | Exponents | Trim code (transistors, model) | Minutes (extraction, frame) |
 |---|---|---|---|---|---|
 | tt1 | tt | 0.0373 % | 0, 1, 2, 3 | 16, 15 | 2.06, 4.45 |
-| tt2 | tt | no value | | | 1.9, 3.4 |
-| tt3 | tt | no value | | | 1.2, none |
+| tt2 | tt | no value | | | 5.6 in all |
+| tt3 | tt | no value | | | 1.2 in all |
 | tt4 | tt | 0.0706 % | 0, 1, 2, 3 | 16, 15 | 1.02, 2.53 |
 
 tt1 ran the first photocurrents (model-exp1-margin note), took the transfer gain as the ratio of the Cs and
