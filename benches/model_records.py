@@ -142,8 +142,8 @@ def trim_record(parameters, count, sigma):
     print(f"replica residual: largest {residual.max() * 1e3:.3f} mV, mean {residual.mean() * 1e3:.3f} mV, "
           f"over 15 mV in {np.count_nonzero(residual > TRIM_LIMIT)} samples")
     print(f"array trip error: mean {pixel_error.mean() * 1e3:.3f} mV, sigma {np.std(pixel_error) * 1e3:.3f} mV, "
-          f"largest {worst.max() * 1e3:.3f} mV, over 15 mV in {np.count_nonzero(worst > TRIM_LIMIT)} "
-          f"of {len(pixel_error)} pixels")
+          f"largest {worst.max() * 1e3:.3f} mV, lowest {pixel_error.min() * 1e3:.3f} mV, over 15 mV in "
+          f"{np.count_nonzero(worst > TRIM_LIMIT)} of {len(pixel_error)} pixels")
     print(f"codes at 0 or 31: {ends}")
     return np.count_nonzero(residual > TRIM_LIMIT) == 0 and ends == 0
 

@@ -81,7 +81,8 @@ one run at fast while working gave pd 0.040 fC and Cs 3.01 fC over the check int
 | storage_droop | at most 20 mV | 1.74 mV | droop, fast, schematic tile |
 | column_settling | at most 2 mV | 0.081 mV | settle, slow, schematic tile |
 | flow_violations, setup and hold slack | 0, at least 0 ns | 0, 98.0 ns, 0.10 ns | flow |
-| model_agreement, logic_bench, logic_reset | | not built | |
+| model_agreement | at most 1 % of full scale | 0.157 % | model, fast (0.071 % at tt, 0.096 % at slow), runs while working (model note) |
+| logic_bench, logic_reset | | not built | |
 
 The project's own rows cover the design review's cases. In the frame, every exposure window reads 256, 128,
 64 and 32 us within 0.1 ns at every corner, and no thin-oxide node of the pixels, the replica or the rail DAC
@@ -118,12 +119,18 @@ Run the tests (measurement code, sizing, the d_cosim bridge order and the logic 
 
 `.ci/run` does both from a clean clone and prints `signoff/pending`.
 
+The model's long records (transfer curve over 64 currents, trim over 200 mismatch samples) run outside CI on
+the parameters of one model bench run:
+
+    make model-transfer MODEL_RUN=build/signoff/column/spec/model/tt
+    make model-trim MODEL_RUN=build/signoff/column/spec/model/tt
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice | one block a file: pixel, replica, pixel_tile, column_load, sample_hold, trim_dac, column |
-| rtl | column_control with the trim search and the frame sequencer |
+| rtl | column_control with the trim search and the frame sequencer, and in rtl/model the real-number model of the column with its Icarus frame |
 | benches | ngspice decks for each group of rows, and the scripts that measure their waveforms |
 | sizing | gm/ID and delay sweeps and the script that sizes the blocks from them |
 | layout | the gdstk script that draws the pixel and the two by two tile, its picture and the coupling table of the extracted pixel |

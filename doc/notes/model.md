@@ -124,11 +124,64 @@ Minutes are the bench's own wall time as it printed it, or the whole command's w
 | tt2 | tt | no value | | | 5.6 in all |
 | tt3 | tt | no value | | | 1.2 in all |
 | tt4 | tt | 0.0706 % | 0, 1, 2, 3 | 16, 15 | 1.02, 2.53 |
+| slow1 | slow | 0.0959 % | 0, 1, 2, 3 | 17, 17 | 1.05, 2.35 |
+| fast1 | fast | 0.1569 % | 0, 1, 2, 3 | 11, 12 | 1.13, 2.35 |
 
 tt1 ran the first photocurrents (model-exp1-margin note), took the transfer gain as the ratio of the Cs and
 pd drops and ran each trip step as its own ngspice process. tt2 gave no value because the model's frame
 image was rebuilt while the run was in progress, and the bench's parser, loaded before, did not know its new
 lines. tt3 gave no value because the trip loop altered the trip deck's vref node instead of its source, so
 every step saw the same level, and the bisection's replay stopped the bench. tt4 is the bench as it
-stands. In tt4 the worst pixel is the EXP 3 one (1.5057 V in the model against 1.5042 V), which matches the
-0.1 to 0.4 % that the frame bench reports as exp3_excess.
+stands, and slow1 and fast1 ran it unchanged.
+
+At every corner the worst pixel is the EXP 3 one, whose value differs by 0.10 % (tt), 0.14 % (slow) and
+0.23 % (fast) of its own, the model reading high at tt and slow and low at fast. The frame bench reports a
+difference of the same size between its EXP 3 and EXP 0 pixels (exp3_excess). The model's search ends one
+code away from the transistors' at tt and fast. The bisection's 7 steps resolve the trip to 4.2 mV at tt,
+about half the 10 mV step, and the replica in the trip deck decides with its rail loaded by itself alone,
+so the model's code is good to one step. No reference pixel sits within a code of a decision.
+
+| Parameter | tt (tt4) | slow (slow1) | fast (fast1) |
+|---|---|---|---|
+| cpd | 35.29 fF | 35.19 fF | 35.50 fF |
+| gain_transfer | 0.2769 | 0.2594 | 0.2982 |
+| cs | 92.16 fF | 100.50 fF | 83.55 fF |
+| readout_gain | 0.8092 | 0.7905 | 0.8225 |
+| readout_offset | -0.5987 V | -0.6165 V | -0.5679 V |
+| trip_at_code0 | 0.4471 V | 0.3834 V | 0.5291 V |
+| trip_per_code | 9.996 mV | 8.979 mV | 10.991 mV |
+| rail_at_code0 | 1.1390 V | 1.1261 V | 1.1527 V |
+| rail_per_code | 10.063 mV | 9.049 mV | 10.897 mV |
+| release_kick | 4.42 mV | 3.75 mV | 5.01 mV |
+
+## Records
+
+`make model-transfer` and `make model-trim` were run once on the parameters of each of tt4, slow1 and fast1
+(`MODEL_RUN=build/helper-model/tt4/spec/model/tt` and so on).
+
+| Record | tt | slow | fast |
+|---|---|---|---|
+| Imax at TINT = 33 ms | 9.240 pA | 8.293 pA | 10.224 pA |
+| largest deviation from the line, Imax/64 to Imax | 0.0018 % | 0.0026 % | 0.0009 % |
+| saturated pixels, Imax/64 to Imax | 0 | 0 | 0 |
+| lowest saturating current of the 64 | 1.288 Imax | 1.288 Imax | 1.288 Imax |
+| replica residual after trim, largest of 200 | 5.56 mV | 5.23 mV | 5.82 mV |
+| samples with a replica residual over 15 mV | 0 | 0 | 0 |
+| array trip error, mean and sigma | -1.09, 12.82 mV | -1.24, 12.79 mV | -0.72, 12.81 mV |
+| array trip error, lowest | -42.4 mV | -41.3 mV | -44.2 mV |
+| array pixels more than 15 mV from the target | 805 of 3200 | 786 of 3200 | 796 of 3200 |
+| codes at 0 or 31 | 0 | 0 | 0 |
+
+The model is linear in charge, so its transfer curve deviates from the line only by the 1 uV to which the
+frame prints vout. What the curve shows is that every exponent is taken in the order of the currents and
+that saturation starts above 1.2 Imax, where pd passes -0.1 V within TINT/8. The trim always ends inside the
+code range and within a step of its target, but the trim can only null the replica's own offset. Each array
+pixel keeps its offset against the replica, so a quarter of the array trips more than 15 mV from vdd/2 at a
+pixel-to-replica mismatch of 12 mV sigma, the trip_mismatch row's limit.
+
+A pixel whose trip lies e below vdd/2 can be kept at a check with pd at vdd/2 - e after a drop of
+vdd/2 + e, and the same drop over the equal window that follows ends at -2e. Such a pixel saturates
+(below -0.1 V) once e passes 50 mV. The lowest array trip error of the 3200 pixels was -42.4 (tt), -41.3
+(slow) and -44.2 mV (fast), so at the limit's 12 mV sigma the worst of 200 columns keeps 6 to 9 mV of that
+margin. The trip_match bench measured 8.77 mV sigma (README), and model-trim at that sigma on the tt
+parameters gives -34.4 mV at the lowest and 340 of 3200 pixels more than 15 mV from the target.
