@@ -37,7 +37,7 @@ module column_model (
   logic q_rep;
 
   // control lines
-  wire        wake       = ctl[47];
+  // wake only closes the string's foot, and the rail leaves vdd with boost, so the model reads boost alone
   wire        boost      = ctl[46];
   wire        grst_n     = ctl[45];
   wire        grst_rep_n = ctl[44];
@@ -60,7 +60,7 @@ module column_model (
   wire [4:0]  code       = ctl[12:8];
 
   real current [0:PIXELS-1];  // photocurrent since the last update
-  logic held [0:PIXELS-1];     // pd tied to vdd by a reset switch
+  logic held [0:PIXELS-1];    // pd tied to vdd by a reset switch
   realtime updated;
   logic shared, forced;
 
