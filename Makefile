@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl signoff plots datasheet crossings layout layout-plot model-transfer model-trim
+.PHONY: all rtl sizing test test-python test-rtl logic signoff plots datasheet crossings layout layout-plot model-transfer model-trim
 
 all: rtl sizing layout
 
@@ -46,6 +46,10 @@ build/rtl/column_model_frame_real: $(RTL_SRC) $(MODEL_SRC)
 # logic tests
 test-rtl: rtl
 	IVERILOG=$(IVERILOG) VVP=$(VVP) YOSYS=$(YOSYS) bash tests/rtl/run.sh
+
+# closed-loop bench around the column model, and the reset test
+logic:
+	IVERILOG=$(IVERILOG) VVP=$(VVP) python3 benches/logic.py
 
 # gm/id and delay tables
 sizing:
