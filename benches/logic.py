@@ -16,16 +16,18 @@ VDD = 1.2
 OFFSET_SIGMA = 0.007
 
 # name, intended code, trip_at_code0, trip_per_code, trip_offset_rep, cpd, seed
-# The replica is forced to vdd/2 = 0.6 V, and each replica trip sits half a code step from that level.
+# The replica is forced to vdd/2 = 0.6 V, and its release may lift it by a few mV. Each middle case
+# puts the replica's trip at its code 1.5 mV below 0.6 V, and a step of 8 mV or more puts the next
+# code's trip above 0.605 V.
 CASES = [
-    ("code_0", 0, 0.50, 0.005, 0.12, 30e-15, 1),
-    ("code_1", 1, 0.56, 0.005, 0.0325, 30e-15, 2),
-    ("code_10", 10, 0.54, 0.004, 0.018, 35e-15, 3),
-    ("code_15", 15, 0.52, 0.005, 0.0025, 30e-15, 4),
-    ("code_16", 16, 0.52, 0.005, -0.0025, 30e-15, 5),
-    ("code_21", 21, 0.50, 0.005, -0.0075, 35e-15, 6),
-    ("code_30", 30, 0.46, 0.005, -0.0125, 30e-15, 7),
-    ("code_31", 31, 0.45, 0.005, -0.02, 30e-15, 8),
+    ("code_0", 0, 0.45, 0.0101, 0.2, 30e-15, 1),
+    ("code_1", 1, 0.55, 0.0101, 0.0384, 30e-15, 2),
+    ("code_10", 10, 0.50, 0.008, 0.0185, 35e-15, 3),
+    ("code_15", 15, 0.45, 0.0101, -0.003, 30e-15, 4),
+    ("code_16", 16, 0.45, 0.0101, -0.0131, 30e-15, 5),
+    ("code_21", 21, 0.40, 0.0101, -0.0136, 35e-15, 6),
+    ("code_30", 30, 0.30, 0.0101, -0.0045, 30e-15, 7),
+    ("code_31", 31, 0.25, 0.0101, 0.0, 30e-15, 8),
 ]
 
 

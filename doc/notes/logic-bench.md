@@ -35,18 +35,18 @@ An end of a range lies two cycles of integration inside its boundary. That is 1.
 
 ## Cases
 
-Every case runs four lit frames and reads them out. Each pixel's trip offset is drawn from a normal distribution of 7 mV sigma with the case's seed, rounded to 0.1 mV. The replica's trip sits half a code step from the forced level of 0.6 V (vdd/2).
+Every case runs four lit frames and reads them out. Each pixel's trip offset is drawn from a normal distribution of 7 mV sigma with the case's seed, rounded to 0.1 mV. The replica is forced to 0.6 V (vdd/2), and a model may lift it by a few mV at the force switch's release. In every case but the two ends, the replica's trip at the intended code lies 1.5 mV below 0.6 V, and its trip at the next code lies above 0.605 V, so the case lands on the same code for a lift of 0 to 5 mV.
 
 | Case | Code | trip_at_code0 (V) | trip_per_code (mV) | trip_offset_rep (mV) | cpd (fF) | Seed |
 | --- | --- | --- | --- | --- | --- | --- |
-| code_0 | 0 | 0.50 | 5 | 120 | 30 | 1 |
-| code_1 | 1 | 0.56 | 5 | 32.5 | 30 | 2 |
-| code_10 | 10 | 0.54 | 4 | 18 | 35 | 3 |
-| code_15 | 15 | 0.52 | 5 | 2.5 | 30 | 4 |
-| code_16 | 16 | 0.52 | 5 | -2.5 | 30 | 5 |
-| code_21 | 21 | 0.50 | 5 | -7.5 | 35 | 6 |
-| code_30 | 30 | 0.46 | 5 | -12.5 | 30 | 7 |
-| code_31 | 31 | 0.45 | 5 | -20 | 30 | 8 |
+| code_0 | 0 | 0.45 | 10.1 | 200 | 30 | 1 |
+| code_1 | 1 | 0.55 | 10.1 | 38.4 | 30 | 2 |
+| code_10 | 10 | 0.50 | 8 | 18.5 | 35 | 3 |
+| code_15 | 15 | 0.45 | 10.1 | -3 | 30 | 4 |
+| code_16 | 16 | 0.45 | 10.1 | -13.1 | 30 | 5 |
+| code_21 | 21 | 0.40 | 10.1 | -13.6 | 35 | 6 |
+| code_30 | 30 | 0.30 | 10.1 | -4.5 | 30 | 7 |
+| code_31 | 31 | 0.25 | 10.1 | 0 | 30 | 8 |
 
 ## Reset test
 
@@ -62,13 +62,27 @@ tests/faults/exponent_check_index.patch stores the exponent of a pixel that rese
 
 ## Results
 
-The runs below were made on the commit titled "Logic bench note and pending rows", against the minimal event-driven column model of the commit titled "Minimal column model for the logic bench". The model that the model_agreement row judges had not landed, and the bench was not run against it.
+The runs below were made on the commit titled "Logic bench cases that hold for a lifted replica", against the minimal event-driven column model of the commit titled "Minimal column model for the logic bench", because the model had not landed.
 
 | Run | Checks | failures | unknown_outputs |
 | --- | --- | --- | --- |
 | `signoff sim signoff/column.toml logic --corner tt` | 11,176 over 8 cases, 1,746 samples in the reset test | 0 | 0 |
 | the same on a copy with tests/faults/exponent_check_index.patch applied | 11,176 | 8, one in each case (pixel 15, EXP 3 against 2) | 0 |
 
-Every case landed on its intended code at cycle 37. The faults check of signoff was not run, because `--only` takes whole checks and the faults check would also rerun replica_force_held at every corner. The patched copy was run by hand as in the second row.
+Every case landed on its intended code at cycle 37. The same bench was also run against the column model of the model work before it landed (the version with vref, release_kick and pd_floor), which lifts the replica by 5 mV at the release. It gave the same figures, 0 and 0 on the design and 8 and 0 on the patched copy, with every case on its intended code.
 
-The bench and the reset test were also run on copies of rtl/ with other slips. A crst_n release one cycle early, check 1's flag inverted, the search's decision inverted, trim_done one cycle late and an eval moved off cmp_en each gave failures. A reset value of x0000 for the code gave unknown_outputs = 1, and a reset value of x for the exponent registers gave 0, because check 1 writes every exponent before the first readout.
+The faults check of signoff was not run, because `--only` takes whole checks and the faults check would also rerun replica_force_held at every corner. The patched copy was run by hand as in the second row.
+
+benches/logic.py was also run on copies of rtl/ with other slips, on the same commit and model.
+
+| Slip | failures | unknown_outputs |
+| --- | --- | --- |
+| crst_n released one cycle early | 96 | 0 |
+| check 1's flag inverted | 256 | 0 |
+| the search's decision inverted | 183 | 0 |
+| trim_done one cycle late | 8 | 0 |
+| eval moved 9 cycles ahead, off cmp_en | 384 | 0 |
+| code reset to x0000 | 16 | 1 |
+| exponent registers reset to x | 0 | 0 |
+
+The last slip is not seen, because check 1 writes every exponent before the first readout.
