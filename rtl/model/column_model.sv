@@ -22,6 +22,8 @@ module column_model (
   real slicer_trip    = 0.39;
   real release_kick   = 0.0044;
   real pd_floor       = -0.5;
+  real i_leak_pd      = 0.0;
+  real i_leak_cs      = 0.0;
   real trip_offset [0:PIXELS-1];
   real trip_offset_rep;
 
@@ -61,6 +63,7 @@ module column_model (
 
   real current [0:PIXELS-1];  // photocurrent since the last update
   logic held [0:PIXELS-1];    // pd tied to vdd by a reset switch
+  logic cs_held [0:PIXELS-1]; // cs tied to vddh or ground
   realtime updated;
   logic shared, forced;
 
@@ -86,6 +89,8 @@ module column_model (
     slicer_trip    = override("slicer_trip", slicer_trip);
     release_kick   = override("release_kick", release_kick);
     pd_floor       = override("pd_floor", pd_floor);
+    i_leak_pd      = override("i_leak_pd", i_leak_pd);
+    i_leak_cs      = override("i_leak_cs", i_leak_cs);
     trip_offset_rep = override("trip_offset_rep", 0.0);
     for (int k = 0; k < PIXELS; k++) begin
       trip_offset[k] = override($sformatf("trip_offset%0d", k), 0.0);
@@ -96,6 +101,7 @@ module column_model (
       cs[k] = vddh;
       q[k] = 1'b1;
       held[k] = 1'b1;
+      cs_held[k] = 1'b0;
     end
     pd_rep = vref;
     cs_rep = vddh;
@@ -109,6 +115,7 @@ module column_model (
   end
 
   // integration since the last update
+  // pd gains i_leak_pd from its switches and cs loses i_leak_cs, both as constant currents
   task automatic integrate();
     real seconds;
     seconds = ($realtime - updated) * 1e-6;
@@ -118,10 +125,11 @@ module column_model (
       if (held[k]) begin
         pd[k] = vdd;
       end else if (shared) begin
-        pd[k] = pd[k] - current[k] * seconds / (cpd + cs_cap);
+        pd[k] = pd[k] - (current[k] - i_leak_pd + i_leak_cs) * seconds / (cpd + cs_cap);
         cs[k] = pd[k];
       end else begin
-        pd[k] = pd[k] - current[k] * seconds / cpd;
+        pd[k] = pd[k] - (current[k] - i_leak_pd) * seconds / cpd;
+        if (!cs_held[k]) cs[k] = cs[k] - i_leak_cs * seconds / cs_cap;
       end
       if (pd[k] < pd_floor) pd[k] = pd_floor;
       if (pd[k] < pd_low[k]) pd_low[k] = pd[k];
@@ -155,6 +163,7 @@ module column_model (
         pd[k] = cs[k];
       end
       held[k] = (grst_n === 1'b0) || (crst_n === 1'b0 && q[k]);
+      cs_held[k] = (srst_n === 1'b0) || (wr === 1'b1 && (q[k] || clr === 1'b1));
       if (held[k]) pd_low[k] = vdd;
     end
     shared = (sh_n === 1'b0);
