@@ -11,7 +11,7 @@ RTL_SRC   := $(sort $(wildcard rtl/*.sv))
 COSIM_SRC := rtl/cosim/column_control_dcosim.sv
 COSIM_TOP := column_control_dcosim
 
-.PHONY: all rtl sizing test test-python test-rtl logic signoff plots datasheet crossings layout layout-plot model-transfer model-trim
+.PHONY: all rtl sizing test test-python test-rtl logic signoff plots datasheet crossings layout layout-plot model-transfer model-trim model-leakage
 
 all: rtl sizing layout
 
@@ -98,6 +98,11 @@ model-transfer: rtl
 
 model-trim: rtl
 	python3 benches/model_records.py trim $(MODEL_RUN)
+
+# the model at fast with the leakage bench's currents, both runs at fast and 70 C
+LEAKAGE_RUN ?= build/signoff/column/spec/leakage/fast
+model-leakage: rtl
+	python3 benches/model_records.py leakage $(MODEL_RUN) --leakage $(LEAKAGE_RUN)
 
 # pixel and two by two tile
 layout:

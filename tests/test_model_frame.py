@@ -65,3 +65,30 @@ def test_doubled_light_doubles_the_value():
     _, single = run_frame([0.2 * CPD * VDD / TINT])
     _, double = run_frame([0.4 * CPD * VDD / TINT])
     assert values(double, [0], 1)[0][1] == pytest.approx(2 * values(single, [0], 1)[0][1], rel=1e-9)
+
+
+def leakage_errors(**changes):
+    _, reads = run_frame(currents())
+    reference = values(reads, lit=range(4), dark=4)
+    _, reads = run_frame(currents(), **changes)
+    leaky = values(reads, lit=range(4), dark=4)
+    assert [leaky[row][0] for row in range(4)] == [0, 1, 2, 3]
+    return [leaky[row][1] - reference[row][1] for row in range(4)]
+
+
+def test_pd_leakage_is_removed_by_the_dark_row_at_exp_0_only():
+    # the dark row collects the leak over TINT and a pixel of EXP k over TINT / 2^k
+    leak = 2e-12
+    errors = leakage_errors(i_leak_pd=leak)
+    for exponent, error in enumerate(errors):
+        expected = READOUT_GAIN * GAIN * leak * TINT / CPD * (2 ** exponent - 1)
+        assert error == pytest.approx(expected, rel=1e-4, abs=2e-6 * 2 ** exponent)
+
+
+def test_cs_leakage_follows_the_read_order():
+    # row r is read (4 - r) rows of 5 us before the dark row 4, and vout is printed to 1 uV
+    leak = 20e-12
+    errors = leakage_errors(i_leak_cs=leak)
+    for row, error in enumerate(errors):
+        expected = -READOUT_GAIN * leak * (4 - row) * 5e-6 / PARAMETERS["cs"] * 2 ** row
+        assert error == pytest.approx(expected, rel=1e-3, abs=2e-6 * 2 ** row)
