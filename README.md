@@ -119,11 +119,13 @@ Run the tests (measurement code, sizing, the d_cosim bridge order and the logic 
 
 `.ci/run` does both from a clean clone and prints `signoff/pending`.
 
-The model's long records (transfer curve over 64 currents, trim over 200 mismatch samples) run outside CI on
-the parameters of one model bench run:
+The model's long records (transfer curve over 64 currents, trim over 200 mismatch samples, and the error
+that the leakage bench's currents add to a real 33 ms frame at fast) run outside CI on the parameters of one
+model bench run:
 
     make model-transfer MODEL_RUN=build/signoff/column/spec/model/tt
     make model-trim MODEL_RUN=build/signoff/column/spec/model/tt
+    make model-leakage MODEL_RUN=build/signoff/column/spec/model/fast LEAKAGE_RUN=build/signoff/column/spec/leakage/fast
 
 ## Layout of the project
 

@@ -12,7 +12,8 @@ reset). The replica is a pixel without light whose pd can be forced to vref.
 
 | Event | Model |
 |---|---|
-| integration | pd falls by i_pd t / Cpd, and by i_pd t / (Cpd + Cs) while the shutter is open, never below pd_floor |
+| integration | pd falls by (i_pd - i_leak_pd) t / Cpd, and by (i_pd - i_leak_pd + i_leak_cs) t / (Cpd + Cs) while the shutter is open, never below pd_floor |
+| integration, cs not held by srst_n or wr | cs falls by i_leak_cs t / Cs |
 | grst_n low, or crst_n low with q set | pd = vdd |
 | arm_n low | q set |
 | eval with cmp_en | q cleared where pd > trip |
@@ -29,6 +30,7 @@ The trip of pixel k is trip_at_code0 + trip_per_code code + trip_offset_k, the r
 trip_offset_rep, and the rail is rail_at_code0 + rail_per_code code while boost is asserted and vdd
 otherwise. A row is selected by rs with ld and sel low, and the replica by rs_rep with ld_rep and sel high.
 If two rows are selected at once, the higher cs drives the line, as the stronger follower would.
+The leakage currents are constant at every level of pd and cs, and the replica holds none.
 
 The readout reconstructs a pixel as Man X^EXP with X = 2, where Man is the dark row's vout minus the
 pixel's vout. Full scale is the value of a pixel that discharges pd from vdd to 0 V in the last window of
@@ -52,6 +54,7 @@ pixel's photocurrent and the trip offsets of a mismatch sample.
 | release_kick | 4.4 mV | pd held after the release minus the forced level, at the trip |
 | slicer_trip | 0.39 V | design value of spice/sample_hold.spice at tt, not extracted |
 | pd_floor | -0.5 V | level of the forward-biased photodiode in the frame's waveforms at tt, not extracted |
+| i_leak_pd, i_leak_cs | 0 | not extracted, because the model bench runs no leakage case (model-leakage takes them from the leakage bench) |
 | vdd, vddh, vref | corner | the corner's supplies, vref = vdd/2 |
 
 The photodiode's capacitance falls with its reverse bias. At tt the pd drop per charge of the three lit
@@ -95,9 +98,9 @@ takes.
 
 ## Long records
 
-`make model-transfer` and `make model-trim` run benches/model_records.py on the parameters of one model
-bench run (`MODEL_RUN`, by default build/signoff/column/spec/model/tt). Both use the model alone and are
-outside CI.
+`make model-transfer`, `make model-trim` and `make model-leakage` run benches/model_records.py on the
+parameters of one model bench run (`MODEL_RUN`, by default build/signoff/column/spec/model/tt). They use
+the model alone and are outside CI.
 
 - model-transfer: 64 currents log-spaced from 2 Imax down by 256, with Imax bringing pd to 0.1 vdd at TINT
   with EXP 3, in frames of fifteen lit rows and a dark row at real timing (TINT = 33 ms, MROW = 10,
@@ -109,8 +112,10 @@ outside CI.
   through the search alone. It prints the replica's residual, the array pixels' trip error and the codes
   that end at 0 or 31.
 
-The model holds no leakage, no kick of a switch other than the replica's release and no noise, so the
-records show the algorithm and the fitted blocks, not the leakage rows of DR3.
+- model-leakage: the leakage record below.
+
+Both model-transfer and model-trim run with zero leakage, and the model holds no kick of a switch other
+than the replica's release and no noise, so these two records show the algorithm and the fitted blocks.
 
 ## Runs
 
@@ -185,3 +190,79 @@ vdd/2 + e, and the same drop over the equal window that follows ends at -2e. Suc
 (slow) and -44.2 mV (fast), so at the limit's 12 mV sigma the worst of 200 columns keeps 6 to 9 mV of that
 margin. The trip_match bench measured 8.77 mV sigma (README), and model-trim at that sigma on the tt
 parameters gives -34.4 mV at the lowest and 340 of 3200 pixels more than 15 mV from the target.
+
+## Leakage record
+
+`make model-leakage` runs the model with the currents of one leakage bench run (`LEAKAGE_RUN`, by default
+build/signoff/column/spec/leakage/fast) and the parameters of a model bench run at the same corner. It
+reads the run's run.log and run.sp and stops unless the deck ran at 70 C and at the vdd of the model's
+parameters. Each current is a charge that the run log prints, over the interval between two of the deck's
+measure points.
+
+| Current | Charge in the run log | Interval in the deck |
+|---|---|---|
+| i_leak_pd | pd_gain_fc | release_pd to next_pd, check 1's release to check 2 |
+| i_leak_cs | cs_loss_fc | cleared_cs to next_cs, the clear after check 1's flag readout to check 2 |
+| frame-start pd current | pd_total_error_mv_cleared times cpd_ff | start_cleared to check_cleared, frame start to check 1 |
+
+The frame is the real-timing image (TINT = 33 ms, MROW = 10) with the model bench's four photocurrents in
+rows 0 to 3, one to each exponent, and the dark row 4. It runs once without leakage and once for each of
+four cases: the check interval's pd current alone, Cs's current alone, both, and the frame-start pd current
+with Cs's. For every pixel the record prints the value with leakage minus the value without, each taken
+against the dark row of its own frame, in mV and in percent of full scale. A pixel that changes exponent is
+printed and fails the record.
+
+A constant current L into pd raises the dark row by L TINT / Cpd and an EXP k pixel by L TINT / (2^k Cpd)
+in its last window, so dark subtraction leaves (2^k - 1) L TINT / Cpd at pd on the reconstructed value. It
+removes the leak from an EXP 0 pixel exactly and leaves seven times the frame's leak on an EXP 3 pixel.
+Cs's current differs between rows only through the read order (10 us a row), so its error scales with the
+distance of the pixel's row from the dark row.
+
+The deck prints magnitudes. In the run below pd rose against its known charge in both windows, a gain as
+named, while Cs, cleared to about 0 V, rose from -18.9 to 17.8 mV over the interval, so it gained charge
+there. The record takes Cs's current as a loss, as named, and no run simulated Cs at a mantissa level. The
+errors are linear in each current, so the opposite direction flips the sign of the Cs errors. The bench
+took its pd currents with pd between 1.33 and 1.20 V. A pixel nearer vdd, such as the dark row, leaks less
+from vdd through the reset devices, and a pixel further below leaks more, so an EXP 0 pixel also keeps
+part of its leak. The model does not hold that dependence.
+
+### Runs
+
+The leakage run was `signoff sim signoff/column.toml leakage --corner fast --out build/helper-leak`
+(helper-leak), on the extracted pixel with the schematic column_load and trim_dac. Its first attempt gave
+no value, because the worktree held no build/layout/pixel.gds, and it ran after
+`python3 layout/pixel_tile.py build/layout`. No model bench run at fast was in the worktree, so the
+model's parameters were written from the fast1 column of the parameters table above to
+build/helper-leak/model-fast1/model_parameters.txt, with vdd 1.32 V and vddh 1.95 V. The record was
+`make model-leakage MODEL_RUN=build/helper-leak/model-fast1 LEAKAGE_RUN=build/helper-leak/spec/leakage/fast`.
+
+| Leakage bench figure (helper-leak, fast, 70 C) | Value | Current |
+|---|---|---|
+| pd_gain_fc over 8.2439 ms | 0.0403 fC | i_leak_pd = 4.891 fA |
+| cs_loss_fc over 8.2269 ms | 3.012 fC | i_leak_cs = 0.3661 pA |
+| pd_total_error_mv_cleared at cpd_ff = 34.93 fF over 16.4939 ms | 9.121 mV | 19.31 fA |
+| shutter_gain_fc over 8.2439 ms, part of pd_gain_fc | 0.0042 fC | |
+
+The frame without leakage gave EXP 0 to 3 in rows 0 to 3 (0.568, 1.633, 3.976 and 7.952 pA) and values of
+0.1295, 0.3723, 0.9065 and 1.8130 V against a full scale of 2.590 V. No pixel changed exponent in any case.
+The table gives the error that leakage adds to each value after dark subtraction.
+
+| Case | Dark row's vout | EXP 0 (row 0) | EXP 1 (row 1) | EXP 2 (row 2) | EXP 3 (row 3) |
+|---|---|---|---|---|---|
+| i_leak_pd 4.891 fA | +1.115 mV | 0 | +1.116 mV, 0.043 % | +3.344 mV, 0.129 % | +7.800 mV, 0.301 % |
+| i_leak_cs 0.3661 pA | -0.156 mV | -0.144 mV, -0.006 % | -0.214 mV, -0.008 % | -0.288 mV, -0.011 % | -0.288 mV, -0.011 % |
+| both | +0.959 mV | -0.144 mV, -0.006 % | +0.900 mV, 0.035 % | +3.056 mV, 0.118 % | +7.520 mV, 0.290 % |
+| 19.31 fA on pd over the whole frame, and i_leak_cs | +4.247 mV | -0.144 mV, -0.006 % | +4.188 mV, 0.162 % | +12.92 mV, 0.499 % | +30.54 mV, 1.179 % |
+
+Dark subtraction removes pd's leakage from EXP 0 pixels and not from the others, because they collect it
+over a shorter window than the dark row, and the error grows with the exponent. At the check interval's
+current an EXP 3 pixel reads 7.8 mV (0.30 % of full scale) high.
+
+pd gained four times as much current from frame start to check 1 as between checks 1 and 2. Every latch is
+set from frame start to check 1, which opens xlrst, so only xcrst stands between pd and vdd, while a kept
+pixel has both off. That cause was not simulated on its own. If it holds, the dark row sees 19.3 fA for the
+first half of the frame and 4.9 fA after, and an EXP 3 pixel sees the lower current in its last window,
+because check 3 clears every latch 16 us after its reset. The model takes one current, so this case was
+not run. By hand it gives (4 x 19.3 + 3 x 4.9) fA TINT / Cpd, 85 mV at pd and 21 mV (0.81 % of full scale)
+on the EXP 3 value, between the last two rows of the table.
+
