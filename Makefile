@@ -74,9 +74,14 @@ plots:
 # datasheet table and plots, from a sign-off run of both configurations (outside CI)
 SIGNOFF_RUN ?= build/signoff/column
 RUN ?= the last sign-off run
-datasheet:
+datasheet: rtl
 	python3 -m pip install -q matplotlib
-	python3 doc/datasheet.py $(SIGNOFF_RUN) "$(RUN)"
+	@mkdir -p build/records
+	for corner in tt slow fast; do \
+	  python3 benches/model_records.py transfer $(SIGNOFF_RUN)/spec/model/$$corner > build/records/transfer_$$corner.txt || exit 1; \
+	done
+	python3 doc/datasheet.py $(SIGNOFF_RUN) '$(RUN)' tt=build/records/transfer_tt.txt \
+	  slow=build/records/transfer_slow.txt fast=build/records/transfer_fast.txt
 
 # block benches, trim and frame at the crossing corners (outside CI, about an hour on 8 cores)
 CROSSINGS := sf,fs,slow_cold_high,fast_hot_low,vdd_high_vddh_low,vdd_low_vddh_high,ss_bcs,ff_wcs

@@ -51,7 +51,7 @@ def limit_text(spec):
 
 
 def electrical_table(specs, table, run):
-    lines = [f"Figures of the sign-off run {run}. Every column bench simulates the extracted pixel (the droop",
+    lines = [f"Figures of {run}. Every column bench simulates the extracted pixel (the droop",
              "and settle benches the extracted tile) with the schematic column blocks, which signoff labels",
              "schematic. Where a row runs on mismatch samples, the figure is the statistic that the row names.",
              "Rows marked stretch gate nothing. The first rows are the specification's, the rest the project's.",
@@ -99,7 +99,7 @@ def printed(log):
     return result
 
 
-def trim_plot(table, run):
+def trim_plot(table):
     figure, axis = plt.subplots(figsize=(5, 3), dpi=90)
     labels, residuals = [], []
     for name in ("trim_residual", "trim_residual_vdd_high_vddh_low", "trim_residual_vdd_low_vddh_high"):
@@ -112,13 +112,13 @@ def trim_plot(table, run):
     axis.axhline(15, color="red", linewidth=0.8, label="limit")
     axis.set_xticks(range(len(residuals)), labels, rotation=30, fontsize=7)
     axis.set_ylabel("trim residual (mV)")
-    axis.set_title(f"Trim residual, {run}", fontsize=8)
+    axis.set_title("Trim residual at each corner and crossed supply", fontsize=8)
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "trim_residual.png"))
 
 
-def power_plot(folder, run):
+def power_plot(folder):
     pixel = printed(os.path.join(folder, "spec", "pixel_power", "tt", "run.log"))
     column = printed(os.path.join(folder, "spec", "column_power", "tt", "run.log"))
     frame = pixel["frame_vdd_pj"] + pixel["frame_vddh_pj"] + pixel["frame_rail_pj"]
@@ -132,15 +132,45 @@ def power_plot(folder, run):
     axes[1].bar(range(len(column_parts)), list(column_parts.values()))
     axes[1].set_xticks(range(len(column_parts)), list(column_parts), rotation=35, fontsize=7)
     axes[1].set_ylabel("column power (uW)")
-    figure.suptitle(f"Power by supply at tt, 30 frames/s and a 100 kHz row rate, {run}", fontsize=8)
+    figure.suptitle("Power at tt, 30 frames/s and a 100 kHz row rate", fontsize=8)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "power.png"))
 
 
+def transfer_record(path):
+    rows = []
+    with open(path) as handle:
+        lines = handle.read().split("\n")
+    header = lines.index("current_pa exp value_v lowest_pd_v deviation_pct")
+    for line in lines[header + 1:]:
+        words = line.split()
+        if len(words) != 5:
+            break
+        rows.append((float(words[0]), int(words[1]), float(words[2])))
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no transfer curve")
+    return rows
+
+
+def transfer_plot(records):
+    figure, axis = plt.subplots(figsize=(5, 3.4), dpi=90)
+    for corner, path in records.items():
+        rows = transfer_record(path)
+        axis.loglog([row[0] for row in rows], [row[2] for row in rows], ".-", markersize=3, linewidth=0.6,
+                    label=corner)
+    axis.set_xlabel("photocurrent (pA)")
+    axis.set_ylabel("Man x 2^EXP (V)")
+    axis.set_title("Model transfer curve at TINT = 33 ms", fontsize=9)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(os.path.join(HERE, "model_transfer.png"))
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: datasheet.py <signoff column run folder> <run name>")
+    if len(sys.argv) < 3:
+        sys.exit("usage: datasheet.py <signoff column run folder> <run name> [corner=transfer record ...]")
     folder, run = sys.argv[1], sys.argv[2]
+    records = dict(argument.split("=", 1) for argument in sys.argv[3:])
     specs = limits(os.path.join(ROOT, "signoff", "column.limits.toml")) + \
         limits(os.path.join(ROOT, "signoff", "column.toml")) + \
         limits(os.path.join(ROOT, "signoff", "tile.limits.toml"))
@@ -149,8 +179,10 @@ def main():
     if os.path.isdir(tile):
         table.update(values(tile))
     write_table(electrical_table(specs, table, run))
-    trim_plot(table, run)
-    power_plot(folder, run)
+    trim_plot(table)
+    power_plot(folder)
+    if records:
+        transfer_plot(records)
 
 
 if __name__ == "__main__":

@@ -76,8 +76,12 @@ the architecture, so they are reviewed in the same way. A run named here is a be
    * - DR11
      - moderate
      - CPU time of the frame runs.
-     - One frame run at each corner serves the four frame rows.
-     - CI wall time printed by ``.ci/run``
+     - One frame run at each corner serves the four frame rows. Sparse's pivot threshold is 1e-22, because at
+       1e-13 the slow corner's factor filled in and took four times the typical corner (slow corner pivots
+       note). The model's transistor reference is a frame of five pixels.
+     - CI wall time printed by ``.ci/run``: 1,759 s in the clean-clone run of the commit titled "Logic bench
+       cases that hold for a lifted replica", with the frame at 11.7 to 14.6 minutes a corner under that run's
+       load (pending rows frame_run_time and model_run_time)
    * - R2.1
      - serious
      - After the mantissa readout Cs stays at the dark level for half of TINT, so the shutter leaks into the

@@ -40,7 +40,7 @@ def transfer_curve(folder):
         axis.loglog(current, slope * current + offset, "-", linewidth=0.8)
     axis.set_xlabel("photocurrent (nA)")
     axis.set_ylabel("Man x 2^EXP (V)")
-    axis.set_title("Reconstructed value and fitted line, schematic")
+    axis.set_title("Reconstructed value and fitted line, extracted pixel")
     axis.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "frame_values.png"))
@@ -62,7 +62,7 @@ def waveforms(folder):
         axis.set_ylabel("V")
         axis.legend(fontsize=7, loc="upper right")
     axes[2].set_xlabel("time (us)")
-    axes[0].set_title(f"Checks 2 and 3 and the transfer at tt, pixel {PIXEL}, schematic")
+    axes[0].set_title(f"Checks 2 and 3 and the transfer at tt, pixel {PIXEL}, extracted pixel")
     figure.tight_layout()
     figure.savefig(os.path.join(HERE, "frame_waveforms.png"))
 

@@ -43,64 +43,52 @@ needed.
 
 ## Results
 
-The table below still gives the figures of the last clean-clone `.ci/run` that finished, on the commit titled
-"Design review and note on the replica's release kick", with an empty HOME, on the schematic netlists of
-`spice/` before the pixel and tile were drawn. Where a row runs at several corners the worst figure is given
-with its corner. Rows that are not met, and parts not yet built, are listed in `signoff/pending` with their
-reasons.
+The figures below are those of the clean-clone `.ci/run` of the commit titled "Logic bench cases that hold
+for a lifted replica", run with an empty HOME on this machine's two cores. Every column bench simulates the
+pixel extracted from its layout (the droop and settle benches the extracted two by two tile) with the
+schematic column_load, sample_hold and trim_dac, which signoff labels as the schematic. The model row
+compares the real-number model with a transistor frame of five pixels. Where a row runs at several corners
+the worst figure is given with its corner. doc/datasheet.md gives every row at every corner, and
+`signoff/pending` lists what is not met or not built, with the reasons.
 
-Since then the pixel and tile are drawn and every bench simulates the extracted pixel (droop and settle the
-extracted tile), and the rail DAC sleeps between checks. The clean-clone run of the commit titled "README:
-layout and crossings folders" finished its spec check in 4,515 s, with every row met at every corner except the
-leakage rows, whose deck could not yet read the extracted pixel. On the extracted pixel it gave (tt and
-fast here, slow below): function 16 and saturation 0 at tt and fast, linearity 0.81 % (tt) and
-0.43 % (fast), lv_stress 89.3 mV (tt, the replica's clrm) and 47.8 mV (fast), windows exact, trim residual
-7.05 mV (tt, code 16), 2.91 mV (slow, code 17) and 7.56 mV (fast, code 11) in 37.3 cycles, check_edge 0
-wrong at tt and fast, check_lift 0.12 mV (tt) and 1.21 mV (fast), trip mismatch 8.3 mV sigma (30 samples),
-column power 3.45 uW and pixel power 1.32 nW at tt, storage droop 3.15 mV (fast), settling 1.28 mV (slow),
-readout gain error 0.024 % at most, rail overshoot 56 mV and settling 0.75 us at most (dac, slow), and the
-flow with no violation (setup slack 97.9 ns, hold slack 0.11 ns). At slow the frame gave function 16,
-saturation 0, linearity 1.24 % and lv_stress 96.0 mV (pixel 0's clrm), check_edge 0 wrong and check_lift
-0.12 mV. The tile passes DRC and LVS and its
-droop is 2.94 mV at fast (tile_droop bench, run while working). The leakage bench could not read the
-shutter and Cs of the extracted pixel in that run, so its rows gave no value there. With the deck mended,
-one run at fast while working gave pd 0.040 fC and Cs 3.01 fC over the check interval, both within their rows.
+| Row | Limit | Figure | Bench, corner | Netlist |
+|---|---|---|---|---|
+| pixel_power | at most 10 nW | 1.32 nW | pixel_power, tt | extracted pixel, schematic blocks |
+| column_power | at most 15 uW | 3.45 uW | column_power, tt | extracted pixel, schematic blocks |
+| trim_residual | at most 15 mV | 7.56 mV | trim, fast (7.05 mV at tt, 2.91 mV at slow) | extracted pixel, schematic blocks |
+| trim_cycles | at most 40 | 37.3 | trim, every corner, from reset release | extracted pixel, schematic blocks |
+| trip_mismatch | at most 12 mV sigma | 8.29 mV | trip_match, tt, 30 samples, pd floating | extracted pixel, schematic blocks |
+| function_typical, function | at least 16 pixels | 16 | frame, every corner | extracted pixel, schematic blocks |
+| saturation | at most 0 pixels | 0 | frame, every corner | extracted pixel, schematic blocks |
+| linearity | at most 3 % | 1.23 % | frame, slow (0.85 % at tt, 0.43 % at fast) | extracted pixel, schematic blocks |
+| storage_droop | at most 20 mV | 3.15 mV | droop, fast, extracted tile | extracted tile, schematic blocks |
+| column_settling | at most 2 mV | 0.029 mV | settle, slow, extracted tile | extracted tile, schematic blocks |
+| model_agreement | at most 1 % of full scale | 0.157 % | model, fast (0.071 % at tt, 0.096 % at slow) | model against extracted pixel, schematic blocks |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0, 0 | logic (Icarus) | RTL and model |
+| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 97.4 ns (slow), 0.106 ns (fast) | flow, corner parasitics, 5 % derate | routed logic |
+| tile_storage_droop | at most 20 mV | 3.15 mV | tile_droop, fast, extracted tile | extracted tile, schematic blocks |
 
-| Row | Limit | Figure | Bench, corner |
-|---|---|---|---|
-| pixel_power | at most 10 nW | 1.32 nW | pixel_power, tt |
-| column_power | at most 15 uW | 9.18 uW | column_power, tt |
-| trim_residual | at most 15 mV | 3.54 mV | trim, fast (1.07 mV at tt, 0.94 mV at slow) |
-| trim_cycles | at most 40 | 37.3 | trim, every corner, from reset release |
-| untrimmed_error | reported | 27.5 mV | trim, slow (18.8 mV at tt, 7.4 mV at fast) |
-| trip_mismatch | at most 12 mV sigma | 8.77 mV | trip_match, tt, 30 samples, pd floating |
-| function_typical | at least 16 pixels | 16 | frame, tt |
-| function | at least 16 pixels | 16 | frame, every corner |
-| saturation | at most 0 pixels | 0 | frame, every corner |
-| linearity | at most 3 % | 1.89 % | frame, fast (0.95 % at tt, 1.11 % at slow) |
-| storage_droop | at most 20 mV | 1.74 mV | droop, fast, schematic tile |
-| column_settling | at most 2 mV | 0.081 mV | settle, slow, schematic tile |
-| flow_violations, setup and hold slack | 0, at least 0 ns | 0, 98.0 ns, 0.10 ns | flow |
-| model_agreement | at most 1 % of full scale | 0.157 % | model, fast (0.071 % at tt, 0.096 % at slow), runs while working (model note) |
-| logic_bench, logic_reset | | not built | |
+The project's own rows cover the design review's cases, all met. Every exposure window reads 256, 128, 64 and
+32 us within 0.1 ns at every corner, and no thin-oxide node of the pixels, the replica, the DAC tree or the
+rail follower leaves vss to vdd by more than 95.8 mV (slow, pixel 0's clrm) against 100 mV. A check moves the
+pd of a pixel 5 to 60 mV above the trip by 1.21 mV at most (check_lift, fast), and with eight pixels 15 mV
+below and eight 15 mV above the target trip no decision is wrong (check_edge, every corner). The EXP 3 pixels
+store 0.09 to 0.40 % more per unit of photocurrent than the EXP 0 pixels (frame, reported). The readout
+chain's gain at the dark level differs from its full-swing gain by 0.024 % (slow). The rail DAC steps by
+8.92 mV at least, overshoots by 56 mV and settles within 0.75 us at most (dac, slow), and the trim holds
+3.17 and 1.69 mV at the crossed supplies. Over a check interval of 8.25 ms at 70 C (fast), pd gains 0.040 fC
+against 0.165 fC and Cs loses 3.01 fC against 6.6 fC. The tile passes DRC and LVS. The trim's stretch row
+(5 mV) is missed at tt and fast.
 
-The project's own rows cover the design review's cases. In the frame, every exposure window reads 256, 128,
-64 and 32 us within 0.1 ns at every corner, and no thin-oxide node of the pixels, the replica or the rail DAC
-leaves vss to vdd by more than 70.6 mV (slow) against 100 mV. A check keeps at most 1.99 mV on the pd of a
-pixel 5 to 60 mV above the trip (check_lift, every corner), and with eight pixels 15 mV below and eight 15 mV
-above the trip no decision is wrong and the rail droops 0.64 mV at most (check_edge). The EXP 3 pixels store
-0.15 to 0.41 % more per unit of photocurrent than the EXP 0 pixels (frame, reported). The readout chain's
-gain at the dark level differs from its full-swing gain by 0.076 % (readout, fast). The rail DAC droops
-1.70 mV under a 3.4 uA step and steps by 8.98 mV at least (dac, slow). The trim holds 2.39 mV and 0.70 mV at
-the crossed supplies. Storage leakage at 70 C, fast, gives Cs 3.39 fC and pd 0.354 fC over 8.25 ms, the
-latter against 0.165 fC, not met.
+The reconstructed values against photocurrent at each corner (doc/frame_values.png), one pixel through checks
+2 and 3 and the transfer at tt (doc/frame_waveforms.png), the trim residuals (doc/trim_residual.png) and the
+power by supply (doc/power.png) are generated by doc/plots.py and doc/datasheet.py from that run.
 
-The reconstructed values against photocurrent at each corner (doc/frame_values.png) and the waveforms of
-one pixel through checks 2 and 3 and the transfer at tt (doc/frame_waveforms.png) are generated by
-doc/plots.py (`make plots`) from that run's frame waveforms.
-
-The whole `.ci/run` took 2,196 s on 8 cores. The frame bench, which runs its dark and lit frames side by
-side, took 15.7 minutes at tt, 23.5 at slow and 15.2 at fast under that run's load.
+The spec check took 1,319 s and the whole `.ci/run` 1,759 s. The frame bench ran its dark and lit frames
+side by side in 14.6 (tt), 11.9 (slow) and 11.7 (fast) minutes under that run's load, against the aim of
+5 minutes, and the model bench in 5.3 to 5.5 minutes a corner. Before the slow corner's pivot threshold was
+mended (slow corner pivots note), the spec check of the clean-clone run of the commit titled "README: layout
+and crossings folders" took 4,515 s, with the slow frame at 65 minutes.
 
 ## Use
 
@@ -139,4 +127,4 @@ model bench run:
 | crossings | the configuration of the crossing corners that `make crossings` runs outside CI |
 | signoff | column.toml and tile.toml, the locked limits files they include, and the pending list |
 | tests | tests of the measurement and sizing code, the logic testbench, test cases |
-| doc | the design review, design notes |
+| doc | the datasheet, the design review, design notes and the generated plots |
