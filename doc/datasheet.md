@@ -214,7 +214,7 @@ benches/model_records.py writes from a model bench run (model note).
 rtl/model/column_model.sv is a real-number model of the column with the logic's control lines as its
 inputs. Its parameters (Cpd, Cs, the transfer gain, the trip against rail code, the readout's gain and
 offset) are extracted from short block runs at each corner by the model bench, which compares the model with
-a transistor frame of four pixels on the reconstructed value (row model_agreement).
+a transistor frame of five pixels (four lit, one dark) on the reconstructed value (row model_agreement).
 
 ## Open items
 
