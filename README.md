@@ -116,6 +116,13 @@ model bench run:
     make model-trim MODEL_RUN=build/signoff/column/spec/model/tt
     make model-leakage MODEL_RUN=build/signoff/column/spec/model/fast LEAKAGE_RUN=build/signoff/column/spec/leakage/fast
 
+The datasheet's electrical table and plots, and the frame plots, are regenerated from a sign-off run of both
+configurations (matplotlib is installed by the targets), and the crossing corners run outside CI:
+
+    make datasheet RUN='the run of the commit titled "..."'
+    make plots
+    make crossings
+
 ## Layout of the project
 
 | Folder | Contents |
