@@ -99,6 +99,25 @@ benches/dac.sp with the rail loaded by seventeen extracted pixels, run at all ei
 
 The largest overshoot is at vdd_low_vddh_high (71.9 mV against 100 mV), where the follower's well at vddh sits furthest above a low rail, and the least thin-oxide margin at ss_bcs (31.1 mV).
 
+### Trim, check_edge and check_lift
+
+benches/trim.py, check_edge.sp and check_lift.sp on the extracted pixel, run at all eight crossings in one `signoff sim` run of the commit titled "README: datasheet, plots and crossings targets" (`--samples 0 -j 2`, about 55 minutes). The run was stopped by hand once these 24 runs had finished, because the configuration's crossed-supply trim rows would have added sixteen more trim runs, so signoff printed no summary and the figures below are read from each run's log. "stopped" marks a run that ngspice ended with a time step too small.
+
+| Corner | Trim code | trim_residual (mV) | untrimmed (mV) | trim_cycles | check_edge wrong | check_edge droop (mV) | check_lift (mV) | kept |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| sf | 13 | 9.71 | 20.4 | 37.30 | 0 | 0.29 | 0.8754 | 16 |
+| fs | stopped |  |  |  | 0 | 0.377 | stopped |  |
+| slow_cold_high | 18 | 10.67 | 33.1 | 37.30 | 0 | 0.401 | 0.923 | 16 |
+| fast_hot_low | 9 | 1.25 | 63.0 | 37.30 | 0 | 0.278 | 0.2802 | 13 |
+| vdd_high_vddh_low | 24 | 3.17 | 89.4 | 37.30 | 0 | 0.538 | 0.2983 | 15 |
+| vdd_low_vddh_high | 5 | 1.69 | 102.9 | 37.30 | stopped |  | stopped |  |
+| ss_bcs | 14 | 6.78 | 10.8 | 37.30 | 0 | 0.165 | 0.7432 | 16 |
+| ff_wcs | 14 | 6.54 | 16.3 | 37.30 | 0 | 0.553 | 1.1741 | 16 |
+
+Every run that finished met its rows: the largest trim residual is 10.67 mV (slow_cold_high) against 15 mV, the search settles in 37.3 cycles everywhere, no check_edge decision is wrong, and a check lifts a kept pixel by 1.17 mV at most (ff_wcs) against 6 mV with at least 13 pixels kept.
+
+Four of the 24 runs stopped with a time step too small: the trim search at fs (23.502 us), check_edge at vdd_low_vddh_high (12.518 us), and check_lift at fs (16.502 us) and vdd_low_vddh_high (5.518 us). Each stop falls 2 to 18 ns after a falling clock edge, where the flag flip-flop samples, and ngspice names pixel 0's photodiode junction, as in the frame's stops (frame step control note). The cause is not found. The frame bench repeats a stopped run at a 40 ns maximum step, but the trim search and the two decks have no such repeat, so these four cases give no figure. They stay listed under crossings in signoff/pending.
+
 ## Not run
 
-The check_edge, check_lift and trim benches and the frame were not run at the crossings for this design, and column_blocks, readout, droop and settle were not rerun on the extracted pixel and tile. With the slow corner's pivot threshold mended (slow corner pivots note) those runs take about 20 CPU minutes a crossing for check_edge, check_lift and trim and 25 for the frame, about three hours on this machine's two cores for the eight (estimated from the single runs at slow, not measured). These items stay on the pending list (crossings, crossed_supplies).
+The frame was not run at the crossings for this design, and column_blocks, readout, droop and settle were not rerun on the extracted pixel and tile. A frame at a crossing takes about 25 CPU minutes, so the eight take about 100 minutes on this machine's two cores (estimated from the runs at the CI corners, not measured). These items stay on the pending list (crossings, crossed_supplies).
