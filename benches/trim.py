@@ -11,6 +11,7 @@ ROOT = os.getcwd()
 CLOCK = 1e-6
 MIDDLE_CODE = 16
 STEPS = 11
+SEARCH_STEPS_NS = (50, 40)
 
 SEARCH = """trim search
 .option method=gear reltol=1e-4 gmin=1e-15
@@ -26,7 +27,7 @@ set wr_vecnames
 save v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 * XSPICE forces trtol to 1 and ignores the option, so the truncation tolerance is set here
 set xtrtol=7
-tran 10n 46u 0 50n
+tran 10n 46u 0 {step}n
 wrdata search.txt v(rst_n) v(trim_done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
@@ -80,6 +81,10 @@ meas tran latch find v(xreplica.xpixel.q) at=8.4u
 """
 
 
+class TimeStepError(MeasureError):
+    pass
+
+
 def run(deck_text, name, folder):
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
@@ -87,7 +92,9 @@ def run(deck_text, name, folder):
     result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Timestep too small" in result.stdout + result.stderr:
+    if "Timestep too small" in result.stdout + result.stderr:
+        raise TimeStepError(f"ngspice stopped with a time step too small on {name}, see {name}.log")
+    if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {name}, see {name}.log")
     return result.stdout
 
@@ -101,7 +108,21 @@ def measured(output, name):
 
 
 def search(context):
-    run(SEARCH.format(**context), "search", context["folder"])
+    # a solve just after a falling clock edge can stop the run with a time step too small (frame step
+    # control note), so a stopped search is repeated once at the second maximum step, and says so
+    folder = context["folder"]
+    for attempt, step in enumerate(SEARCH_STEPS_NS):
+        try:
+            run(SEARCH.format(step=f"{step:g}", **context), "search", folder)
+            break
+        except TimeStepError:
+            os.replace(os.path.join(folder, "search.log"), os.path.join(folder, f"search_{step:g}ns.log"))
+            if attempt == len(SEARCH_STEPS_NS) - 1:
+                raise MeasureError(f"the search stopped with a time step too small at every maximum step "
+                                   f"{SEARCH_STEPS_NS}") from None
+    if attempt:
+        print(f"the search stopped with a time step too small at a {SEARCH_STEPS_NS[0]:g} ns maximum step "
+              f"and was run again at {SEARCH_STEPS_NS[attempt]:g} ns")
     names = ["v(rst_n)", "v(trim_done)"] + [f"v(code{bit})" for bit in range(4, -1, -1)]
     waves = load_wrdata(os.path.join(context["folder"], "search.txt"), names)
     time = waves["time"]

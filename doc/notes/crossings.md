@@ -118,6 +118,8 @@ Every run that finished met its rows: the largest trim residual is 10.67 mV (slo
 
 Four of the 24 runs stopped with a time step too small: the trim search at fs (23.502 us), check_edge at vdd_low_vddh_high (12.518 us), and check_lift at fs (16.502 us) and vdd_low_vddh_high (5.518 us). Each stop falls 2 to 18 ns after a falling clock edge, where the flag flip-flop samples, and ngspice names pixel 0's photodiode junction, as in the frame's stops (frame step control note). The cause is not found. The frame bench repeats a stopped run at a 40 ns maximum step, but the trim search and the two decks have no such repeat, so these four cases give no figure. They stay listed under crossings in signoff/pending.
 
+The trim search now repeats a stopped run once at a 40 ns maximum step, as the frame does, and prints that it did. Rerun at fs (`signoff sim crossings/column.toml trim --corner fs --samples 0`, commit titled "Trim: repeat a stopped search at 40 ns"), the search stopped at 50 ns and finished at 40 ns: code 17, trim_residual 2.58 mV, untrimmed 7.4 mV, 37.3 cycles, and at fs with the crossed supplies 7.93 mV (vdd 1.32 V, vddh 1.65 V) and 2.26 mV (vdd 1.08 V, vddh 1.95 V). check_edge and check_lift are decks that signoff runs once, so they have no such repeat.
+
 ## Not run
 
 The frame was not run at the crossings for this design, and column_blocks, readout, droop and settle were not rerun on the extracted pixel and tile. A frame at a crossing takes about 25 CPU minutes, so the eight take about 100 minutes on this machine's two cores (estimated from the runs at the CI corners, not measured). These items stay on the pending list (crossings, crossed_supplies).
