@@ -5,8 +5,11 @@ SG13G2. Sixteen pixels and a replica pixel share one column with a current-sourc
 and a 5-bit rail DAC, and synthesisable SystemVerilog logic runs them. Each pixel sets its own exposure by
 conditional reset (X = 2, W = 3): at TINT/2, 3TINT/4 and 7TINT/8 a pixel whose integrating node lies below
 the trip point Vreset/2 resets and integrates again for the time that remains. The readout records the
-mantissa on the column output and the exponent in the logic, so that a pixel's value is Man × 2^EXP. At
-power-up a successive-approximation search trims the comparators' rail so that the replica trips at vdd/2.
+mantissa on the column output and the exponent in the logic, so that a pixel's value is Man × 2^EXP. Man is
+the pixel's output in a dark frame of the same exposure minus its lit output, each pixel's own dark output
+being subtracted because the followers' offsets differ. At power-up a successive-approximation search trims
+the comparators' rail so that the replica trips at vdd/2. The code is held until rst_n is asserted again, so
+the search must be run again (rst_n pulsed) after the temperature or either supply has moved.
 
 Each pixel compares its integrating node on the gate of a thick-oxide PMOS whose source and well the trimmed
 rail drives during a check, against a starved pull-down, so a check exchanges no charge with pd and the rail

@@ -10,11 +10,15 @@ that remains. A pixel that is above the trip at a check clears its latch and int
 frame. The global shutter copies every pd onto its storage capacitor Cs at the same instant, and the rows are
 read in the next frame. The logic records the exponent EXP (the number of the last check that reset the
 pixel, 0 for none) from flag reads after each check, and the column output gives the mantissa Man, so that
-the value of a pixel is Man × 2^EXP.
+the value of a pixel is Man × 2^EXP. Man is the pixel's output in a dark frame of the same exposure minus its
+output in the lit frame. Each pixel's own dark output is subtracted, because the followers' offsets differ
+from pixel to pixel.
 
 The trip is set by the rail that the DAC drives onto the sources of the pixels' thick-oxide input devices
 during a check. At power-up a successive-approximation search over the 5-bit code trims the rail so that the
-replica trips at vdd/2, which cancels the process and temperature drift of the input devices' threshold.
+replica trips at vdd/2, which cancels the process drift, and the drift of the input devices' threshold at the
+temperature and supplies at which the search runs. The code is held until rst_n is asserted again, so the
+search must be run again (rst_n pulsed) after the temperature or either supply has moved.
 
 ## Block diagram
 
