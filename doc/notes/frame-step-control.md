@@ -85,3 +85,8 @@ crossings; datasheet table and plot generator". The dark frame finished at 200 n
 against about 17,500 at 50 ns. The lit frame stopped with a time step too small at 6.502 us at 200 ns and at
 169.502 us at 100 ns, both 2 ns after a falling clock edge, where the flag flip-flop samples, and ngspice
 named pixel 0's photodiode junction both times. The bench keeps its 50 ns and 40 ns steps.
+
+In the clean-clone run of the commit titled "Datasheet and README: per-pixel dark subtraction, and the trim
+holds where it ran", the lit frame at tt stopped at 27.502 us at the 50 ns step, during the search and 2 ns
+after a falling clock edge. ngspice named pixel 0's photodiode junction. The repeat at 40 ns finished, and
+every figure matched the earlier clean-clone runs.

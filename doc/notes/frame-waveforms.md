@@ -28,3 +28,11 @@ pixel 7 is kept at check 2 with pd at 0.445 V (tt), below the trip. pdx follows 
 being reset. The brightest pixel's photodiode is forward biased before each check (pd near -0.5 V), which
 the saturation figure allows because it is judged in the final window. The dark pd rises 4 to 10 mV at
 check 1 and keeps it, common to the dark and lit frames, so dark subtraction removes it.
+
+The dark and lit frames of the clean-clone run of the commit titled "Datasheet and README: per-pixel dark
+subtraction, and the trim holds where it ran" were read at tt, slow and fast at pixels 0, 7 and 15, 3 us
+before, and 0.5 and 3 us after, the fall of each check's conditional reset and of the shutter. The rail
+during evaluation (1.305, 1.286 and 1.277 V), pixel 0's pd before check 1, Cs waiting at the flag level and
+both Cs levels after the transfer agree with the table within 3 mV. No lv node went more than 0.1 V outside
+vss and vdd. The lowest levels were -89.4, -95.8 and -47.7 mV, and the highest 37.3, 56.0 and 40.4 mV above vdd
+(tt, slow, fast).
